@@ -1,0 +1,38 @@
+# ==============================================================================
+# post_sine.py  SNDR of the adc_sine run
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import stimulus
+from model.measure import MeasurementError, read_codes, read_table, sndr_db
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    stim = stimulus.read()
+    table = read_table(run / "sine.txt")
+
+    period = 1 / stim["clock_hz"]
+    first = stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9
+    instants = np.arange(first, table["time"][-1], period)
+    codes, valid = read_codes(table, instants, vdd)
+
+    samples = int(stim["samples"])
+    record = codes[valid][-samples:]
+    if record.size < samples or not np.all(valid[-samples:]):
+        raise MeasurementError(f"fewer than {samples} valid codes at the end of the run")
+    np.savetxt(run / "sine_codes.txt", record, fmt="%d")
+    print(f"sndr_db = {sndr_db(record, int(stim['signal_bin'])):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"post_sine: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,229 @@
+# ==============================================================================
+# test_measure.py  known answers for the waveform measurements
+# ==============================================================================
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import stimulus
+from model.measure import (MeasurementError, align_latency, code_centre_volts,
+                           endpoint_error_lsb, quantise, ramp_codes, read_codes, read_table,
+                           sndr_db, wake_time)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# SNDR
+# ------------------------------------------------------------------------------
+def two_tones(second_ratio, samples=64, signal_bin=31, second_bin=5):
+    k = np.arange(samples)
+    return (100 * np.sin(2 * np.pi * signal_bin * k / samples + 0.3)
+            + 100 * second_ratio * np.sin(2 * np.pi * second_bin * k / samples + 1.1) + 128)
+
+
+def test_sndr_of_a_known_spur():
+    assert sndr_db(two_tones(0.01), 31) == pytest.approx(40.0, abs=1e-6)
+    assert sndr_db(two_tones(0.1), 31) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_sndr_takes_the_named_bin_as_signal():
+    # the spur bin named as signal gives the negative of the true figure
+    assert sndr_db(two_tones(0.01), 5) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_ideal_quantiser_gives_the_recorded_figure():
+    stim = stimulus.read()
+    assert stimulus.ideal_sndr(stim) == pytest.approx(stim["ideal_sndr_db"], abs=0.01)
+
+
+def test_recorded_phase_is_flat_against_offset():
+    stim = stimulus.read()
+    lsb = 1.6 / 256
+    figures = [stimulus.ideal_sndr(stim, offset_v=x * lsb) for x in (-0.25, 0, 0.25)]
+    assert max(figures) - min(figures) < 0.5
+
+
+@pytest.mark.parametrize("codes, signal_bin", [
+    (np.zeros(4), 1),
+    (two_tones(0.01), 32),
+    (two_tones(0.01, samples=64), 30),
+    (np.full(64, 7.0), 31),
+])
+def test_sndr_refuses_unusable_records(codes, signal_bin):
+    with pytest.raises(MeasurementError):
+        sndr_db(codes, signal_bin)
+
+
+def test_quantiser_transfer():
+    lsb = 1.6 / 256
+    assert list(quantise([-0.8, -lsb / 2, 0.0, lsb * 1.5, 0.79999, 0.9])) == [0, 127, 128, 129, 255, 255]
+
+
+# ------------------------------------------------------------------------------
+# Endpoint line
+# ------------------------------------------------------------------------------
+def test_endpoint_line_of_an_ideal_ramp_is_exact():
+    assert endpoint_error_lsb(ramp_codes()) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_endpoint_error_picks_the_worst_in_either_order(order):
+    codes = ramp_codes().astype(float)
+    codes[5] += 2
+    codes[20] -= 3
+    assert endpoint_error_lsb(codes[::order]) == pytest.approx(3.0)
+
+
+def test_endpoint_line_follows_a_gain_error():
+    # a gain error moves the endpoints, so the line absorbs it
+    assert endpoint_error_lsb(10 + 7.5 * np.arange(32)) == pytest.approx(0.0)
+
+
+def test_code_centres_span_the_ramp():
+    volts = code_centre_volts(ramp_codes())
+    assert volts[0] == pytest.approx((19 - 127.5) * 1.6 / 256)
+    assert np.all(quantise(volts) == ramp_codes())
+
+
+# ------------------------------------------------------------------------------
+# Wake time
+# ------------------------------------------------------------------------------
+def wake_record(first_good, total=20, release=1.0e-6, settled=100):
+    instants = release + 0.05e-6 + 1e-7 * np.arange(total)
+    codes = np.full(total, settled)
+    codes[:first_good] = settled + 5
+    valid = np.ones(total, dtype=bool)
+    return instants, codes, valid, release
+
+
+def test_wake_of_a_known_record():
+    instants, codes, valid, release = wake_record(7)
+    assert wake_time(instants, codes, valid, release) == pytest.approx(0.75e-6)
+
+
+def test_wake_waits_for_the_last_excursion():
+    instants, codes, valid, release = wake_record(3)
+    codes[9] += 2
+    assert wake_time(instants, codes, valid, release) == pytest.approx(1.05e-6)
+
+
+def test_wake_ignores_codes_that_are_not_valid():
+    instants, codes, valid, release = wake_record(0)
+    valid[:4] = False
+    assert wake_time(instants, codes, valid, release) == pytest.approx(0.45e-6)
+
+
+def test_wake_fails_without_settling():
+    instants, codes, valid, release = wake_record(0)
+    codes[-8::2] += 3
+    with pytest.raises(MeasurementError):
+        wake_time(instants, codes, valid, release)
+
+
+# ------------------------------------------------------------------------------
+# Latency
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("latency", [3, 5])
+def test_latency_of_a_delayed_record(latency):
+    expected = ramp_codes()
+    codes = np.concatenate([np.full(10 + latency, expected[0]), expected, np.full(8, expected[-1])])
+    assert align_latency(codes, 10, expected, range(2, 9)) == latency
+
+
+def test_latency_tie_fails():
+    with pytest.raises(MeasurementError):
+        align_latency(np.full(60, 5), 10, np.full(32, 5), range(2, 9))
+
+
+# ------------------------------------------------------------------------------
+# Tables and codes
+# ------------------------------------------------------------------------------
+def write_codes_table(path, codes, vdd=1.8, period=1e-7):
+    rows = []
+    for index, code in enumerate(codes):
+        for time in (index * period, index * period + period * 0.9):
+            bits = [vdd * ((code >> bit) & 1) for bit in range(8)]
+            rows.append([time] + bits + [vdd])
+    header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
+    np.savetxt(path, rows, header=header, comments=" ")
+
+
+def test_codes_read_back(tmp_path):
+    write_codes_table(tmp_path / "t.txt", [3, 200, 129])
+    table = read_table(tmp_path / "t.txt")
+    codes, valid = read_codes(table, [0.5e-7, 1.5e-7, 2.5e-7], 1.8)
+    assert list(codes) == [3, 200, 129]
+    assert valid.all()
+
+
+def test_mid_rail_bit_fails(tmp_path):
+    write_codes_table(tmp_path / "t.txt", [3, 200])
+    table = read_table(tmp_path / "t.txt")
+    table["v(code7)"] = table["v(code7)"] * 0 + 0.9
+    with pytest.raises(MeasurementError):
+        read_codes(table, [0.5e-7], 1.8)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "garbled_table.txt")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    write_codes_table(tmp_path / "t.txt", [1, 2])
+    table = read_table(tmp_path / "t.txt")
+    del table["v(valid)"]
+    with pytest.raises(MeasurementError):
+        read_codes(table, [0.5e-7], 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Post scripts end to end
+# ------------------------------------------------------------------------------
+def run_post(module, run):
+    env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_post_sine_on_an_ideal_record(tmp_path):
+    stim = stimulus.read()
+    period = 1 / stim["clock_hz"]
+    count = int(stim["samples"]) + 8
+    sample_instants = np.arange(count) * period
+    codes = quantise(stim["amplitude_v"] * np.sin(2 * np.pi * stimulus.signal_hz(stim)
+                                                   * sample_instants + math.radians(stim["phase_deg"])))
+    # output table starts at the first clk edge, so shift by the clock delay
+    shifted = tmp_path / "raw.txt"
+    write_codes_table(shifted, codes)
+    table = np.loadtxt(shifted, skiprows=1)
+    table[:, 0] += stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9 - 0.5e-7
+    header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
+    np.savetxt(tmp_path / "sine.txt", table, header=header, comments=" ")
+    result = run_post("model.post_sine", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figure = float(result.stdout.split("=")[1])
+    assert figure == pytest.approx(stim["ideal_sndr_db"], abs=0.01)
+
+
+def test_post_sine_without_table_fails(tmp_path):
+    result = run_post("model.post_sine", tmp_path)
+    assert result.returncode != 0
+    assert "sndr_db" not in result.stdout
+
+
+def test_post_ramp_without_table_fails(tmp_path):
+    result = run_post("model.post_ramp", tmp_path)
+    assert result.returncode != 0
