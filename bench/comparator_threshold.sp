@@ -96,23 +96,28 @@ xlc1  c1  c1l  vdd 0 inv
 .control
 set num_threads=1
 save hip hin lip lin f3p f3n f2p f2n f1p f1n hch lcl a3 b2 c1
-tran 50p 8.3u
+tran 0.5n 8.3u
 
 * ------------------------------------------------------------------------------
 * Thresholds
 * ------------------------------------------------------------------------------
 * the first conversion after the first real decision is taken; 0.5 mV is half
 * a ramp step
+let dhi = v(hip)-v(hin)
+let dlo = v(lip)-v(lin)
+let d3 = v(f3p)-v(f3n)
+let d2 = v(f2p)-v(f2n)
+let d1 = v(f1p)-v(f1n)
 let hi = -1e9
 let lo = -1e9
 let t3 = -1e9
 let t2 = -1e9
 let t1 = -1e9
-meas tran hi find v(hip,hin) when v(hch)=0.9 rise=1 td=110n
-meas tran lo find v(lip,lin) when v(lcl)=0.9 rise=1 td=110n
-meas tran t3 find v(f3p,f3n) when v(a3)=0.9  rise=1 td=60n
-meas tran t2 find v(f2p,f2n) when v(b2)=0.9  rise=1 td=60n
-meas tran t1 find v(f1p,f1n) when v(c1)=0.9  rise=1 td=60n
+meas tran hi find dhi when v(hch)=0.9 rise=1 td=110n
+meas tran lo find dlo when v(lcl)=0.9 rise=1 td=110n
+meas tran t3 find d3 when v(a3)=0.9  rise=1 td=60n
+meas tran t2 find d2 when v(b2)=0.9  rise=1 td=60n
+meas tran t1 find d1 when v(c1)=0.9  rise=1 td=60n
 if hi > -1e8 and lo > -1e8 and t3 > -1e8 and t2 > -1e8 and t1 > -1e8
   let threshold_hi_mv = 1000*hi - 0.5
   let threshold_lo_mv = 1000*lo - 0.5

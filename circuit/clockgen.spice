@@ -1,7 +1,7 @@
 * ==============================================================================
 * clockgen.spice  two-phase non-overlapping clock generator
 * ==============================================================================
-.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss
+.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss gapl=1.08 leadl=0.92
 
 * ------------------------------------------------------------------------------
 * Input gate and buffer
@@ -10,6 +10,14 @@
 xgate    clk pd clock_n vdd vss nor2 wn=0.84 wp=3.36
 xbuffer  clock_n clock vdd vss inv wn=1 wp=2.5
 
+* wire loads
+cwclockn clock_n  vss 5f
+cwclock  clock    vss 5f
+cwlate1  late1    vss 4f
+cwlate2  late2    vss 4f
+cwphase1 phase1_n vss 3f
+cwphase2 phase2_n vss 3f
+
 * ------------------------------------------------------------------------------
 * Non-overlap core
 * ------------------------------------------------------------------------------
@@ -17,65 +25,97 @@ xcore1   clock_n late2 early1 vdd vss nor2 wn=1 wp=4
 xcore2   clock late1 early2 vdd vss nor2 wn=1 wp=4
 
 * gap delay, fed back from the loaded outputs
-xgap1p   late1_mid p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap1n   late1_mid p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap1q   late1 late1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap1m   late1 late1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap2p   late2_mid p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap2n   late2_mid p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap2q   late2 late2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgap2m   late2 late2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=GAPL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap1p   late1_mid p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap1n   late1_mid p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap1q   late1 late1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap1m   late1 late1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap2p   late2_mid p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap2n   late2_mid p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap2q   late2 late2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgap2m   late2 late2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
 * Early lead
 * ------------------------------------------------------------------------------
-xlead1p  lead1_mid early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead1n  lead1_mid early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead1q  lead1 lead1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead1m  lead1 lead1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead2p  lead2_mid early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead2n  lead2_mid early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead2q  lead2 lead2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlead2m  lead2 lead2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=LEADL as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead1p  lead1_mid early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead1n  lead1_mid early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead1q  lead1 lead1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead1m  lead1 lead1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead2p  lead2_mid early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead2n  lead2_mid early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead2q  lead2 lead2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlead2m  lead2 lead2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * late phases stay on until the delayed copy falls
 xlate1   early1 lead1 phase1_n vdd vss nor2 wn=1.5 wp=6
 xlate2   early2 lead2 phase2_n vdd vss nor2 wn=1.5 wp=6
-xearly1  early1 phase1e_n vdd vss inv wn=0.42 wp=1.68
-xearly2  early2 phase2e_n vdd vss inv wn=0.42 wp=1.68
 
 * ------------------------------------------------------------------------------
 * Phase drivers
 * ------------------------------------------------------------------------------
-xp1a     phase1_n p1_a vdd vss inv wn=1 wp=2.5
-xp1b     p1_a p1_b vdd vss inv wn=4 wp=10
-xp1c     p1_b p1 vdd vss inv wn=16 wp=40
-xp1bd    phase1_n p1b_d vdd vss inv wn=2 wp=5
-xp1be    p1b_d p1b vdd vss inv wn=16 wp=40
+* Pull-ups at L = 0.18 um: at L = 0.15 um the pfet leaks about 150 nA/um at ff
+* and 125 C, which in power-down would put about 20 uA through the drivers whose
+* outputs sit low.
+* phase 1
+xp1ap    p1_a      phase1_n     vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp1an    p1_a      phase1_n     vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp1bp    p1_b      p1_a         vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp1bn    p1_b      p1_a         vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp1cp    p1        p1_b         vdd vdd sky130_fd_pr__pfet_01v8 w=48   l=0.18 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xp1cn    p1        p1_b         vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xp1bdp   p1b_d     phase1_n     vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.18 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp1bdn   p1b_d     phase1_n     vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp1bep   p1b       p1b_d        vdd vdd sky130_fd_pr__pfet_01v8 w=48   l=0.18 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xp1ben   p1b       p1b_d        vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-xp2a     phase2_n p2_a vdd vss inv wn=1 wp=2.5
-xp2b     p2_a p2_b vdd vss inv wn=4 wp=10
-xp2c     p2_b p2 vdd vss inv wn=16 wp=40
-xp2bd    phase2_n p2b_d vdd vss inv wn=2 wp=5
-xp2be    p2b_d p2b vdd vss inv wn=16 wp=40
+* phase 2
+xp2ap    p2_a      phase2_n     vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp2an    p2_a      phase2_n     vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp2bp    p2_b      p2_a         vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp2bn    p2_b      p2_a         vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2cp    p2        p2_b         vdd vdd sky130_fd_pr__pfet_01v8 w=48   l=0.18 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xp2cn    p2        p2_b         vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xp2bdp   p2b_d     phase2_n     vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.18 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp2bdn   p2b_d     phase2_n     vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp2bep   p2b       p2b_d        vdd vdd sky130_fd_pr__pfet_01v8 w=48   l=0.18 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xp2ben   p2b       p2b_d        vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-xp1ea    phase1e_n p1e_a vdd vss inv wn=0.42 wp=1.05
-xp1eb    p1e_a p1e_b vdd vss inv wn=1 wp=2.5
-xp1ec    p1e_b p1e vdd vss inv wn=4 wp=10
-xp1ebd   phase1e_n p1eb_d vdd vss inv wn=0.5 wp=1.25
-xp1ebe   p1eb_d p1eb vdd vss inv wn=4 wp=10
+* early phase 1
+xe1p     phase1e_n early1       vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xe1n     phase1e_n early1       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp1eap   p1e_a     phase1e_n    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xp1ean   p1e_a     phase1e_n    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp1ebp   p1e_b     p1e_a        vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp1ebn   p1e_b     p1e_a        vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp1ecp   p1e       p1e_b        vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp1ecn   p1e       p1e_b        vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp1ebdp  p1eb_d    phase1e_n    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xp1ebdn  p1eb_d    phase1e_n    vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp1ebep  p1eb      p1eb_d       vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp1eben  p1eb      p1eb_d       vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-xp2ea    phase2e_n p2e_a vdd vss inv wn=0.42 wp=1.05
-xp2eb    p2e_a p2e_b vdd vss inv wn=1 wp=2.5
-xp2ec    p2e_b p2e vdd vss inv wn=4 wp=10
-xp2ebd   phase2e_n p2eb_d vdd vss inv wn=0.5 wp=1.25
-xp2ebe   p2eb_d p2eb vdd vss inv wn=4 wp=10
+* early phase 2
+xe2p     phase2e_n early2       vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xe2n     phase2e_n early2       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp2eap   p2e_a     phase2e_n    vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xp2ean   p2e_a     phase2e_n    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp2ebp   p2e_b     p2e_a        vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp2ebn   p2e_b     p2e_a        vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp2ecp   p2e       p2e_b        vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp2ecn   p2e       p2e_b        vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2ebdp  p2eb_d    phase2e_n    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xp2ebdn  p2eb_d    phase2e_n    vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xp2ebep  p2eb      p2eb_d       vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xp2eben  p2eb      p2eb_d       vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * master switch: p1 or p2e
 xpm      phase1_n phase2e_n pm_d vdd vss nand2 wn=0.84 wp=0.84
-xpma     pm_d pm_a vdd vss inv wn=0.42 wp=1.05
-xpmb     pm_a pm vdd vss inv wn=1.5 wp=3.75
-xpmbb    pm_d pmb vdd vss inv wn=1.5 wp=3.75
+xpmap    pm_a      pm_d         vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xpman    pm_a      pm_d         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpmop    pm        pm_a         vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xpmon    pm        pm_a         vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xpmbop   pmb       pm_d         vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xpmbon   pmb       pm_d         vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * ------------------------------------------------------------------------------
 * Ping-pong divider
@@ -97,10 +137,14 @@ xppsf    pp_slave_n pp_hold vdd vss inv wn=0.42 wp=0.84
 xpphn    pp_hold p2e pp_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpphp    pp_hold pp_clock_n pp_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-xppa     pp_hold pp_a vdd vss inv wn=0.42 wp=1.05
-xppb     pp_a pp vdd vss inv wn=1.5 wp=3.75
-xppba    pp_slave_n ppb_a vdd vss inv wn=0.42 wp=1.05
-xppbb    ppb_a ppb vdd vss inv wn=1.5 wp=3.75
+xppap    pp_a      pp_hold      vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xppan    pp_a      pp_hold      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppop    pp        pp_a         vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xppon    pp        pp_a         vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xppbap   ppb_a     pp_slave_n   vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xppban   ppb_a     pp_slave_n   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppbop   ppb       ppb_a        vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xppbon   ppb       ppb_a        vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * ------------------------------------------------------------------------------
 * Power-down extension
@@ -133,9 +177,13 @@ xx2sf    hold2 hold2_slave_f vdd vss inv wn=0.42 wp=0.84
 xx2hn    hold2_slave_f clock_n hold2_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xx2hp    hold2_slave_f clock hold2_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-xpdxa    hold2 pdx_a vdd vss inv wn=0.42 wp=1.05
-xpdx     pdx_a pdx vdd vss inv wn=2 wp=5
-xpdxba   hold2_slave_f pdxb_a vdd vss inv wn=0.42 wp=1.05
-xpdxb    pdxb_a pdxb vdd vss inv wn=2 wp=5
+xpdxap   pdx_a     hold2        vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xpdxan   pdx_a     hold2        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdxop   pdx       pdx_a        vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.18 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpdxon   pdx       pdx_a        vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpdxbap  pdxb_a    hold2_slave_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xpdxban  pdxb_a    hold2_slave_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdxbop  pdxb      pdxb_a       vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.18 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpdxbon  pdxb      pdxb_a       vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .ends clockgen

@@ -40,7 +40,7 @@ def main():
     wake = wake_time(instants[held], codes[held], valid[held], release)
 
     np.savetxt(run / "ramp_codes.txt", codes[steps], fmt="%d")
-    print(f"latency_periods = {latency}")
+    print(f"pipeline latency {latency} periods")
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"max_error_lsb = {endpoint_error_lsb(codes[steps]):.3f}")
 

@@ -1,0 +1,130 @@
+stage1_settling: stage-1 residue settling after a conversion of the opposite polarity
+* ==============================================================================
+* stage1_settling.sp  stage-1 settling error against a ten times longer amplify
+* ==============================================================================
+* The DAC code is held at zero and the input alternates between -Vref/2 and
+* +Vref/2, so each amplify steps the output by 0.8 V differential from the
+* reset, after a conversion of the other sign. The error is the output at the
+* end of the last amplify less the output of the same run with a ten times
+* slower clock.
+.include circuit/stage.spice
+.include circuit/subadc.spice
+
+.param period  = 100n
+.param tclock  = 5n
+.csparam vmid   = {vdd/2}
+
+* ------------------------------------------------------------------------------
+* Supply, references and clock
+* ------------------------------------------------------------------------------
+vsupply  vdd      0      {vdd}
+vcms     vcm_src  0      0.9
+vrps     vrp_src  0      1.3
+vrns     vrn_src  0      0.5
+rcm      vcm_src  vcm    50
+rrp      vrp_src  vrefp  50
+rrn      vrn_src  vrefn  50
+xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
+rclk     clk_src  clk    50
+vpd      pd       0      0
+
+* DAC code zero
+vdp      dp       0      0
+vdz      dz       0      {vdd}
+vdn      dn       0      0
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+* The sample of period k is +Vref/2 for even k, and each edge falls half a
+* period before its sampling edge. The last amplify, in period 7, takes the
+* positive sample of period 6.
+.param vhi = 1.1
+.param vlo = 0.7
+vinps    inp_src  0      pwl(0 {vhi}
++ {tclock+0.5*period} {vhi} {tclock+0.5*period+1n} {vlo}
++ {tclock+1.5*period} {vlo} {tclock+1.5*period+1n} {vhi}
++ {tclock+2.5*period} {vhi} {tclock+2.5*period+1n} {vlo}
++ {tclock+3.5*period} {vlo} {tclock+3.5*period+1n} {vhi}
++ {tclock+4.5*period} {vhi} {tclock+4.5*period+1n} {vlo}
++ {tclock+5.5*period} {vlo} {tclock+5.5*period+1n} {vhi}
++ {tclock+6.5*period} {vhi} {tclock+6.5*period+1n} {vlo})
+vinns    inn_src  0      pwl(0 {vlo}
++ {tclock+0.5*period} {vlo} {tclock+0.5*period+1n} {vhi}
++ {tclock+1.5*period} {vhi} {tclock+1.5*period+1n} {vlo}
++ {tclock+2.5*period} {vlo} {tclock+2.5*period+1n} {vhi}
++ {tclock+3.5*period} {vhi} {tclock+3.5*period+1n} {vlo}
++ {tclock+4.5*period} {vlo} {tclock+4.5*period+1n} {vhi}
++ {tclock+5.5*period} {vhi} {tclock+5.5*period+1n} {vlo}
++ {tclock+6.5*period} {vlo} {tclock+6.5*period+1n} {vhi})
+rinp     inp_src  vinp   50
+rinn     inn_src  vinn   50
+
+* ------------------------------------------------------------------------------
+* Stage 1 and its stage-2 load
+* ------------------------------------------------------------------------------
+xclock   clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
+xbias    pd 0 0 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
+rtest    itest    0      40k
+xbdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbdiode4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbdiode5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbdiode6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+xsets    vinp vinn vrefp vrefn vcm sump sumn out1p out1n dp dz dn
++        p1 p2 p2b pm pp ppb vdd 0 capshare
+xopamp   sump sumn out1p out1n vcm ib1 p1 p1b p2 p2b pdx pdxb vdd 0 opamp1
+
+xstage2  out1p out1n vrefp vrefn vcm out2p out2n c2h c2l
++        p2 p2b p2e p1 p1b ib2 pdx pdxb vdd 0 stage
+xload2p  out2p    0      sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xload2n  out2n    0      sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+
+
+.control
+save out1p out1n p2e
+
+* fast run, to the middle of period 8
+tran 0.05n 855n 0 0.2n
+let vout = v(out1p) - v(out1n)
+let tend = -1
+meas tran tend when v(p2e)=$&vmid fall=last
+if tend < 0
+  echo "stage1_settling: no end of amplify found"
+  quit 1
+end
+let vfast = 0
+meas tran vfast find vout at=$&tend
+if abs(vfast) < 0.1
+  echo "stage1_settling: no output at the end of amplify"
+  quit 1
+end
+let tfast = tend
+
+* same run, clock ten times slower
+alterparam period=1u
+reset
+tran 0.5n 8.505u 0 1n
+let vout = v(out1p) - v(out1n)
+let tend = -1
+meas tran tend when v(p2e)=$&vmid fall=last
+if tend < 0
+  echo "stage1_settling: no end of amplify found in the slow run"
+  quit 1
+end
+let vslow = 0
+meas tran vslow find vout at=$&tend
+if abs(vslow) < 0.7
+  echo "stage1_settling: the slow run did not reach a full-scale output"
+  quit 1
+end
+let error = abs(vfast - vslow)*1000
+echo "settled output $&vslow V, at $&tfast s $&vfast V"
+echo "error_mv = $&error"
+quit 0
+.endc
+.end
