@@ -219,7 +219,7 @@ let expected[10] = 0
 let expected[11] = 1
 let expected[12] = 1
 let expected[13] = 0
-let levels = vector(14) - 15
+let levels = 0*vector(14) - 1
 let k = 0
 foreach node $outputs
   let level = -1

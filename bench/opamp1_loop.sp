@@ -9,9 +9,12 @@ opamp1 loop gain and margins in the stage-1 amplify network
 * Both loops use Middlebrook's voltage and current injection, so the loading
 * across each break is exact.
 *
-* The summing nodes have no DC path in amplify, so each network gets huge
-* inductors from output to summing node, and cmc one from the bias replica.
-* They close the operating point and are open at every frequency used here.
+* Neither the summing nodes nor cmc have a DC path in amplify. Huge inductors
+* put the summing nodes at vcm plus or minus half the differential output,
+* which closes the differential operating point at unity gain, and one
+* into cmc from a source at v(out cm) - v(vcm) + v(vbp) gives cmc the charge
+* balance that the refresh capacitors reach after many cycles. The inductors
+* are open at every frequency used here.
 *
 * dc_gain_db is the open-loop differential gain measured in the network,
 * v(outp,outn) / v(inp,inn) at 10 Hz.
@@ -54,9 +57,12 @@ cspa  inna 0 10f
 csna  inpa 0 10f
 
 * operating point paths
-lfpa  outpa inna 1e12
-lfna  outna inpa 1e12
-lcma  xa.vbp xa.cmc 1e12
+bfpa  dcpa 0 v = v(vcm) + (v(outpa) - v(outna))/2
+bfna  dcna 0 v = v(vcm) - (v(outpa) - v(outna))/2
+lfpa  dcpa inna 1e12
+lfna  dcna inpa 1e12
+bcma  cmsa 0 v = (v(outpa) + v(outna))/2 - v(vcm) + v(xa.vbp)
+lcma  cmsa xa.cmc 1e12
 
 * stage-2 sampling halves and sub-ADC comparators in track
 xtpa  outpa smpa vdd 0 vdd 0 tgate wn=4 wp=8
@@ -77,7 +83,8 @@ xfb   outpb outnb vcm cmy vbpb vdd 0 0 vdd 0 opamp1_cmfb
 * loop break between the CMFB network (y) and the load gates (x)
 vzcb  cmy cmx dc 0 ac 1
 izcb  0 cmx dc 0 ac 0
-lcmb  vbpb cmy 1e12
+bcmb  cmsb 0 v = (v(outpb) + v(outnb))/2 - v(vcm) + v(vbpb)
+lcmb  cmsb cmy 1e12
 
 xcfpb innb outpb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcfnb inpb outnb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -85,8 +92,10 @@ xcdpb innb vcm   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcdnb inpb vcm   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 cspb  innb 0 10f
 csnb  inpb 0 10f
-lfpb  outpb innb 1e12
-lfnb  outnb inpb 1e12
+bfpb  dcpb 0 v = v(vcm) + (v(outpb) - v(outnb))/2
+bfnb  dcnb 0 v = v(vcm) - (v(outpb) - v(outnb))/2
+lfpb  dcpb innb 1e12
+lfnb  dcnb inpb 1e12
 
 xtpb  outpb smpb vdd 0 vdd 0 tgate wn=4 wp=8
 xtnb  outnb smnb vdd 0 vdd 0 tgate wn=4 wp=8

@@ -1,7 +1,7 @@
 * ==============================================================================
 * clockgen.spice  two-phase non-overlapping clock generator
 * ==============================================================================
-.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss gapl=1.08 leadl=0.92
+.subckt clockgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss gapl=0.95 leadl=0.92
 
 * ------------------------------------------------------------------------------
 * Input gate and buffer
