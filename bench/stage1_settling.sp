@@ -77,7 +77,7 @@ xbdiode6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=
 
 xsets    vinp vinn vrefp vrefn vcm sump sumn out1p out1n dp dz dn
 +        p1 p2 p2b pm pp ppb vdd 0 capshare
-xopamp   sump sumn out1p out1n vcm ib1 p1 p1b p2 p2b pdx pdxb vdd 0 opamp1
+xopamp   sumn sump out1p out1n vcm ib1 p1 p1b p2 p2b pdx pdxb vdd 0 opamp1
 
 xstage2  out1p out1n vrefp vrefn vcm out2p out2n c2h c2l
 +        p2 p2b p2e p1 p1b ib2 pdx pdxb vdd 0 stage
@@ -103,7 +103,8 @@ if abs(vfast) < 0.1
   echo "stage1_settling: no output at the end of amplify"
   quit 1
 end
-let tfast = tend
+set vfast_text = "$&vfast"
+set tfast_text = "$&tend"
 
 * same run, clock ten times slower
 alterparam period=1u
@@ -122,8 +123,9 @@ if abs(vslow) < 0.7
   echo "stage1_settling: the slow run did not reach a full-scale output"
   quit 1
 end
+let vfast = $vfast_text
 let error = abs(vfast - vslow)*1000
-echo "settled output $&vslow V, at $&tfast s $&vfast V"
+echo "settled output $&vslow V, at $tfast_text s $&vfast V"
 echo "error_mv = $&error"
 quit 0
 .endc

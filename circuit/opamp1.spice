@@ -42,17 +42,19 @@ xdn   firstn firstn vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 as=0.957 ad=0.957 
 xxp   firstp firstn vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 as=0.783 ad=0.783 ps=5.98 pd=5.98
 xxn   firstn firstp vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 as=0.783 ad=0.783 ps=5.98 pd=5.98
 
-* second stage, nfet mirrors the load at 200 uA
+* Second stage, nfet mirrors the load at 200 uA. The whole pfet load sits on
+* cmc, because its current must absorb the ratio error of the 30 uA fold
+* current, and on the bias replica alone the output settled 0.4 V high.
 xs2p  outp  firstn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xs2n  outn  firstp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xlfp  outp  vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xlfn  outn  vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xlfp  outp  cmc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xlfn  outn  cmc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 as=20.3 ad=20.3 ps=140.58 pd=140.58
 xlcp  outp  cmc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xlcn  outn  cmc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
-* Miller compensation with nulling resistors
-xccp  outp  zp  sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xccn  outn  zn  sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* Miller compensation with nulling resistors, 0.9 pF for slew at 0.5 pF load
+xccp  outp  zp  sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+xccn  outn  zn  sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 xrzp  zp  firstn vss sky130_fd_pr__res_high_po w=1 l=2
 xrzn  zn  firstp vss sky130_fd_pr__res_high_po w=1 l=2
 

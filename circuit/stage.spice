@@ -10,5 +10,6 @@ xsubadc  inp inn vrefp vrefn vcm pse pa dp dz dn ch cl vdd vss subadc
 xmdac    inp inn vrefp vrefn vcm sump sumn outp outn dp dz dn
 +        ps psb pse pa pab vdd vss mdac
 
-xopamp   sump sumn outp outn vcm ibias ps psb pa pab pdx pdxb vdd vss opamp2
+* the outp feedback capacitor sits on sump, so sump is the inverting input
+xopamp   sumn sump outp outn vcm ibias ps psb pa pab pdx pdxb vdd vss opamp2
 .ends stage

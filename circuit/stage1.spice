@@ -10,5 +10,6 @@ xsubadc  vinp vinn vrefp vrefn vcm p2e p1 dp dz dn ch cl vdd vss subadc
 xsets    vinp vinn vrefp vrefn vcm sump sumn outp outn dp dz dn
 +        p1 p2 p2b pm pp ppb vdd vss capshare
 
-xopamp   sump sumn outp outn vcm ibias p1 p1b p2 p2b pdx pdxb vdd vss opamp1
+* the outp feedback capacitor sits on sump, so sump is the inverting input
+xopamp   sumn sump outp outn vcm ibias p1 p1b p2 p2b pdx pdxb vdd vss opamp1
 .ends stage1
