@@ -56,8 +56,9 @@ let vhi = 0.9*vsup
 * ------------------------------------------------------------------------------
 * Edges
 * ------------------------------------------------------------------------------
-* Every time and level starts at -1, so a measure that does not run leaves a
-* negative value behind. Measure results go to /dev/null because their printed
+* Every time and level starts at -1, so a measure that does not run leaves it
+* there. A level that did run can undershoot a little below zero, so the test
+* is against -0.5. Measure results go to /dev/null because their printed
 * form would read as figures.
 let a_clk = -1
 let a_p2f = -1
@@ -93,6 +94,8 @@ let b_p2r10 = -1
 let b_p2bf90 = -1
 let c_p2ef = -1
 let c_p2f = -1
+let c_p2f10 = -1
+let c_p2br90 = -1
 let c_p1r = -1
 let c_p1r10 = -1
 let c_pp10 = -1
@@ -142,6 +145,8 @@ meas tran b_p2bf90 when v(p2b)=vhi  fall=1 td=640n > /dev/null
 * clk rising at 700 ns: pp moves the other way
 meas tran c_p2ef   when v(p2e)=vh   fall=1 td=690n > /dev/null
 meas tran c_p2f    when v(p2)=vh    fall=1 td=690n > /dev/null
+meas tran c_p2f10  when v(p2)=vlo   fall=1 td=690n > /dev/null
+meas tran c_p2br90 when v(p2b)=vhi  rise=1 td=690n > /dev/null
 meas tran c_p1r    when v(p1)=vh    rise=1 td=690n > /dev/null
 meas tran c_p1r10  when v(p1)=vlo   rise=1 td=690n > /dev/null
 meas tran c_pp10   when v(pp)=vlo   cross=1 td=690n > /dev/null
@@ -154,7 +159,7 @@ meas tran t_pdf    when v(pd)=vh    fall=1 > /dev/null
 meas tran t_pdxf   when v(pdx)=vh   fall=1 > /dev/null
 meas tran t_pdxbr  when v(pdxb)=vh  rise=1 > /dev/null
 
-let times = vector(43)
+let times = vector(45)
 let times[0] = a_clk
 let times[1] = a_p2f
 let times[2] = a_p2br
@@ -198,6 +203,8 @@ let times[39] = c_ppb90
 let times[40] = t_pdf
 let times[41] = t_pdxf
 let times[42] = t_pdxbr
+let times[43] = c_p2f10
+let times[44] = c_p2br90
 
 * ------------------------------------------------------------------------------
 * Levels and currents
@@ -249,7 +256,7 @@ let broken = 0
 if vecmin(times) < 0
   let broken = 1
 end
-if vecmin(levels) < 0 or pp_a < 0 or pp_b < 0 or pp_c < 0 or pm_in1 < 0 or pm_in2 < 0
+if vecmin(levels) < -0.5 or pp_a < -0.5 or pp_b < -0.5 or pp_c < -0.5 or pm_in1 < -0.5 or pm_in2 < -0.5
   let broken = 1
 end
 if i_down > 0 or i_run > 0
@@ -274,6 +281,7 @@ let on2a = (b_p2r + b_p2bf - abs(b_p2r - b_p2bf))/2
 let on2b = (b_p2er + b_p2ebf - abs(b_p2er - b_p2ebf))/2
 let on2 = (on2a + on2b - abs(on2a - on2b))/2
 let off2x = (a_p2f10 + a_p2br90 + abs(a_p2f10 - a_p2br90))/2
+let off2y = (c_p2f10 + c_p2br90 + abs(c_p2f10 - c_p2br90))/2
 let on1x = (a_p1r10 + a_p1bf90 - abs(a_p1r10 - a_p1bf90))/2
 let off1x = (b_p1f10 + b_p1br90 + abs(b_p1f10 - b_p1br90))/2
 let on2x = (b_p2r10 + b_p2bf90 - abs(b_p2r10 - b_p2bf90))/2
@@ -293,7 +301,7 @@ let pp_set_c = (pp_set_c + c_pp90 + abs(pp_set_c - c_pp90))/2
 let pp_set_c = (pp_set_c + c_ppb90 + abs(pp_set_c - c_ppb90))/2
 
 * name, value and limits in ns
-set names = ( gap21 gap12 clear21 clear12 lead_p1 lead_p1b lead_p2 lead_p2b rise_p1e rise_p1eb rise_p2e rise_p2eb pm_fall pmb_rise pm_rise pp_after_p2e_1 pp_after_p2e_2 pp_before_p1_1 pp_before_p1_2 width_p1 width_p2 sample_delay p1_delay pdx_hold pdxb_hold )
+set names = ( gap21 gap12 clear21 clear12 lead_p1 lead_p1b lead_p2 lead_p2b rise_p1e rise_p1eb rise_p2e rise_p2eb pm_fall pmb_rise pm_rise pp_after_p2_1 pp_after_p2_2 pp_before_p1_1 pp_before_p1_2 width_p1 width_p2 sample_delay p1_delay pdx_hold pdxb_hold )
 let value = vector(25)
 let lower = vector(25)
 let upper = vector(25)
@@ -342,11 +350,11 @@ let upper[13] = 0.3
 let value[14] = a_pmr - a_p1r
 let lower[14] = -0.3
 let upper[14] = 0.3
-let value[15] = pp_go_a - a_p2ef
-let lower[15] = 0
+let value[15] = pp_go_a - off2x
+let lower[15] = 0.1
 let upper[15] = 2
-let value[16] = pp_go_c - c_p2ef
-let lower[16] = 0
+let value[16] = pp_go_c - off2y
+let lower[16] = 0.1
 let upper[16] = 2
 let value[17] = a_p1r10 - pp_set_a
 let lower[17] = 0.3

@@ -16,6 +16,12 @@ logic cosim check
 *   stage 6     6       2         4         p1 of period 3
 *   flash       5       f1 4, f2 2, f3 1    p2 of period 3
 *
+* The trains stop once the last sample read from them has latched. From 4000 ns
+* the inputs hold four patterns for eight periods each: every stage at dz with
+* the flash at mid-scale (code 128), every comparator high (255), every
+* comparator low (0), and stage 1 at dn with every later stage at dp and the
+* flash full (127, through the redundancy).
+*
 * reset is held until 250 ns and pd is pulsed from 2050 ns to 2250 ns. Outputs
 * are read 60 ns after every clk rising edge. Every check prints one plain
 * line, and any miss ends the run with exit code 1.
@@ -35,21 +41,38 @@ rpd      pd_src    pd    50
 * ------------------------------------------------------------------------------
 * Decisions
 * ------------------------------------------------------------------------------
-vc1h  c1h_src 0 pulse(0 {vdd} 4n   1n 1n 199n 500n)
-vc1l  c1l_src 0 pulse(0 {vdd} 4n   1n 1n 299n 500n)
-vc2h  c2h_src 0 pulse(0 {vdd} 104n 1n 1n 99n  300n)
-vc2l  c2l_src 0 pulse(0 {vdd} 104n 1n 1n 199n 300n)
-vc3h  c3h_src 0 pulse(0 {vdd} 154n 1n 1n 99n  400n)
-vc3l  c3l_src 0 pulse(0 {vdd} 154n 1n 1n 299n 400n)
-vc4h  c4h_src 0 pulse(0 {vdd} 204n 1n 1n 299n 700n)
-vc4l  c4l_src 0 pulse(0 {vdd} 204n 1n 1n 499n 700n)
-vc5h  c5h_src 0 pulse(0 {vdd} 254n 1n 1n 99n  200n)
-vc5l  c5l_src 0 pulse(0 {vdd} 254n 1n 1n 99n  200n)
-vc6h  c6h_src 0 pulse(0 {vdd} 304n 1n 1n 199n 600n)
-vc6l  c6l_src 0 pulse(0 {vdd} 304n 1n 1n 399n 600n)
-vf1   f1_src  0 pulse(0 {vdd} 354n 1n 1n 399n 500n)
-vf2   f2_src  0 pulse(0 {vdd} 354n 1n 1n 199n 500n)
-vf3   f3_src  0 pulse(0 {vdd} 354n 1n 1n 99n  500n)
+vc1h  c1h_train 0 pulse(0 {vdd} 4n   1n 1n 199n 500n 7)
+vc1l  c1l_train 0 pulse(0 {vdd} 4n   1n 1n 299n 500n 7)
+vc2h  c2h_train 0 pulse(0 {vdd} 104n 1n 1n 99n  300n 11)
+vc2l  c2l_train 0 pulse(0 {vdd} 104n 1n 1n 199n 300n 11)
+vc3h  c3h_train 0 pulse(0 {vdd} 154n 1n 1n 99n  400n 9)
+vc3l  c3l_train 0 pulse(0 {vdd} 154n 1n 1n 299n 400n 9)
+vc4h  c4h_train 0 pulse(0 {vdd} 204n 1n 1n 299n 700n 5)
+vc4l  c4l_train 0 pulse(0 {vdd} 204n 1n 1n 499n 700n 5)
+vc5h  c5h_train 0 pulse(0 {vdd} 254n 1n 1n 99n  200n 16)
+vc5l  c5l_train 0 pulse(0 {vdd} 254n 1n 1n 99n  200n 16)
+vc6h  c6h_train 0 pulse(0 {vdd} 304n 1n 1n 199n 600n 6)
+vc6l  c6l_train 0 pulse(0 {vdd} 304n 1n 1n 399n 600n 6)
+vf1   f1_train  0 pulse(0 {vdd} 354n 1n 1n 399n 500n 7)
+vf2   f2_train  0 pulse(0 {vdd} 354n 1n 1n 199n 500n 7)
+vf3   f3_train  0 pulse(0 {vdd} 354n 1n 1n 99n  500n 7)
+
+* constant patterns from 4000 ns, one every 800 ns
+vc1hk c1h_src c1h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0)
+vc1lk c1l_src c1l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0)
+vc2hk c2h_src c2h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc2lk c2l_src c2l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc3hk c3h_src c3h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc3lk c3l_src c3l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc4hk c4h_src c4h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc4lk c4l_src c4l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc5hk c5h_src c5h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc5lk c5l_src c5l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc6hk c6h_src c6h_train pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vc6lk c6l_src c6l_train pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vf1k  f1_src  f1_train  pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vf2k  f2_src  f2_train  pwl(0 0 4004n 0 4005n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
+vf3k  f3_src  f3_train  pwl(0 0 4804n 0 4805n {vdd} 5604n {vdd} 5605n 0 6404n 0 6405n {vdd})
 rc1h  c1h_src c1h 50
 rc1l  c1l_src c1l 50
 rc2h  c2h_src c2h 50
@@ -85,10 +108,10 @@ clv  valid 0 20f
 .control
 set num_threads=1
 save vdd clk pd reset code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 0.1n 3600n 0 1n
+tran 0.1n 7400n 0 1n
 
 * Measure results go to /dev/null because their printed form would read as
-* figures. Every result starts negative, so a measure that does not run shows.
+* figures. Every result starts at -1, where a measure that does not run leaves it.
 let vsup = -1
 meas tran vsup find v(vdd) at=1n > /dev/null
 if vsup < 1
@@ -105,6 +128,8 @@ let vhi = 0.9*vsup
 * code of sample n = 64 s1 + 32 s2 + 16 s3 + 8 s4 + 4 s5 + 2 s6 + t, with
 * s = ch + cl and t = f1 + f2 + f3 from the table above
 compose expected values 255 198 107 75 80 147 222 117 59 98 195 138 173 53 42 213 218 89 101 36 173 228 137 17 116 191 156 131 89 32 239
+compose segment_reads values 45 46 47 48 49 53 54 55 56 57 61 62 63 64 65 69 70 71 72 73
+compose segment_codes values 128 128 128 128 128 255 255 255 255 255 0 0 0 0 0 127 127 127 127 127
 let latency = 5
 
 * reads taken while reset or pd is held by the synchroniser, then the reads
@@ -117,10 +142,10 @@ compose invalid_reads values 4 5 6 7 8 24 25 26 27 28
 * Reads
 * ------------------------------------------------------------------------------
 set bits = ( code7 code6 code5 code4 code3 code2 code1 code0 )
-let reads = 36
-let code = 0*vector(36) - 1
-let flag = 0*vector(36) - 1
-let unknown = 0*vector(36)
+let reads = 74
+let code = 0*vector(74) - 1
+let flag = 0*vector(74) - 1
+let unknown = 0*vector(74)
 let j = 0
 while j < reads
   let when = 100e-9*j + 60e-9
@@ -129,7 +154,7 @@ while j < reads
   foreach bit $bits
     let level = -1
     meas tran level find v($bit) at=$&when > /dev/null
-    if level < 0
+    if level < -0.5
       echo "check measures FAIL ($bit at read $&j did not run)"
       quit 1
     end
@@ -141,7 +166,7 @@ while j < reads
   end
   let level = -1
   meas tran level find v(valid) at=$&when > /dev/null
-  if level < 0
+  if level < -0.5
     echo "check measures FAIL (valid at read $&j did not run)"
     quit 1
   end
@@ -228,6 +253,27 @@ while k < length(valid_reads)
     echo "check read $&j sample $&sample code $&c ok"
   else
     echo "check read $&j sample $&sample code $&c valid $&f FAIL (code $&e valid 1 expected)"
+    let misses = misses + 1
+  end
+  let k = k + 1
+end
+if misses > 0
+  let failures = failures + 1
+end
+
+* constant patterns: mid-scale, both ends, and mid-scale less one through the
+* redundancy (stage 1 low, every later stage high)
+let misses = 0
+let k = 0
+while k < length(segment_reads)
+  let j = segment_reads[k]
+  let c = code[j]
+  let f = flag[j]
+  let e = segment_codes[k]
+  if c eq e and f eq 1
+    echo "check read $&j pattern code $&c ok"
+  else
+    echo "check read $&j pattern code $&c valid $&f FAIL (code $&e valid 1 expected)"
     let misses = misses + 1
   end
   let k = k + 1

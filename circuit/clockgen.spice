@@ -17,6 +17,7 @@ cwlate1  late1    vss 4f
 cwlate2  late2    vss 4f
 cwphase1 phase1_n vss 3f
 cwphase2 phase2_n vss 3f
+cwppclk  pp_clock vss 3f
 
 * ------------------------------------------------------------------------------
 * Non-overlap core
@@ -120,31 +121,36 @@ xpmbon   pmb       pm_d         vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as
 * ------------------------------------------------------------------------------
 * Ping-pong divider
 * ------------------------------------------------------------------------------
-* Clocked by the loaded p2e output, so pp can only move after p2e has fallen.
-xppclk   p2e pp_clock_n vdd vss inv wn=0.42 wp=1.05
+* Clocked by the loaded p2 output, because the capshare select gates must not
+* see pp move while p2 is high. The first inverter is skewed (strong nfet, long
+* pfet) so that it trips only when p2 is near the bottom of its fall.
+xppclkp  pp_clock_n p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppclkm  pp_clock_n p2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xppclk   pp_clock_n pp_clock vdd vss inv wn=0.42 wp=1.05
 
-xppmn    pp_hold p2e pp_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppmn    pp_hold pp_clock pp_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xppmp    pp_hold pp_clock_n pp_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xppm     pp_master pd pp_master_n vdd vss nor2 wn=0.42 wp=1.68
 xppmf    pp_master_n pp_master_f vdd vss inv wn=0.42 wp=0.84
 xppfn    pp_master_f pp_clock_n pp_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xppfp    pp_master_f p2e pp_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppfp    pp_master_f pp_clock pp_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 xppsn    pp_master_n pp_clock_n pp_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xppsp    pp_master_n p2e pp_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpps     pp_slave pp_slave_n vdd vss inv wn=0.42 wp=0.84
-xppsf    pp_slave_n pp_hold vdd vss inv wn=0.42 wp=0.84
-xpphn    pp_hold p2e pp_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppsp    pp_master_n pp_clock pp_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpps     pp_slave pp_slave_n vdd vss inv wn=0.84 wp=1.68
+xppsf    pp_slave_n pp_hold vdd vss inv wn=0.84 wp=1.68
+xpphn    pp_hold pp_clock pp_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpphp    pp_hold pp_clock_n pp_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-xppap    pp_a      pp_hold      vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-xppan    pp_a      pp_hold      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xppop    pp        pp_a         vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
-xppon    pp        pp_a         vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xppbap   ppb_a     pp_slave_n   vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-xppban   ppb_a     pp_slave_n   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xppbop   ppb       ppb_a        vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
-xppbon   ppb       ppb_a        vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* pp and ppb drivers sized so both settle inside the gap before p1 rises
+xppap    pp_a      pp_hold      vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+xppan    pp_a      pp_hold      vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xppop    pp        pp_a         vdd vdd sky130_fd_pr__pfet_01v8 w=9    l=0.18 as=2.61 ad=2.61 ps=18.58 pd=18.58
+xppon    pp        pp_a         vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xppbap   ppb_a     pp_slave_n   vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+xppban   ppb_a     pp_slave_n   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xppbop   ppb       ppb_a        vdd vdd sky130_fd_pr__pfet_01v8 w=9    l=0.18 as=2.61 ad=2.61 ps=18.58 pd=18.58
+xppbon   ppb       ppb_a        vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * ------------------------------------------------------------------------------
 * Power-down extension

@@ -1,9 +1,210 @@
-import os, sys
-for k, v in sorted(os.environ.items()):
-    if k.startswith("SIGNOFF"):
-        print(k, "=>", v)
-for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-    p = os.environ.get(k)
-    if p and os.path.isfile(p):
-        print("----", k); print(open(p).read())
-sys.exit(1)
+# ==============================================================================
+# trim.py  bias trim procedure and its figures
+# ==============================================================================
+"""Trim of the stage-1 bias current, as done at test.
+
+The code is stepped from 0 to 15 at 1.8 V and 27 C, V(itest) is read across
+the 40.0 kohm board resistor against Vref, and the code whose ratio is nearest
+to 1 is kept. ib_s1 is then read with that code at the corner's supply, and at
+both ends of the temperature range.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+COLD_TEMP = -40.0
+HOT_TEMP = 125.0
+VREF = 0.8
+TEST_RESISTOR = 40.0e3
+TARGET_A = 20e-6
+CODES = 16
+MIDDLE_CODE = 0b1000
+
+
+class TrimError(RuntimeError):
+    """A simulation or a reading that gives no figure."""
+
+
+# ------------------------------------------------------------------------------
+# Procedure arithmetic
+# ------------------------------------------------------------------------------
+def code_bits(code):
+    """trim0 to trim3 of a code, trim3 the MSB."""
+    if not 0 <= code < CODES:
+        raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def choose_code(ratios):
+    """Index of the ratio V(itest)/Vref nearest to 1; a tie keeps the lower code."""
+    if len(ratios) != CODES:
+        raise TrimError(f"expected {CODES} ratios, got {len(ratios)}")
+    for ratio in ratios:
+        if not math.isfinite(ratio) or ratio <= 0:
+            raise TrimError(f"ratio {ratio} is not a positive number")
+    return min(range(CODES), key=lambda code: (abs(ratios[code] - 1), code))
+
+
+def percent_error(value, target):
+    """Signed deviation of value from target, %."""
+    if not target > 0:
+        raise TrimError("target must be positive")
+    if not math.isfinite(value):
+        raise TrimError(f"value {value} is not a number")
+    return 100 * (value - target) / target
+
+
+def drift_percent(cold, hot, reference):
+    """Change from cold to hot against the reference value, %."""
+    for value in (cold, hot):
+        if not math.isfinite(value):
+            raise TrimError(f"value {value} is not a number")
+    if not reference > 0:
+        raise TrimError("reference current must be positive")
+    return 100 * (hot - cold) / reference
+
+
+def parse_values(text, names):
+    """The one value printed as `name = value` for each name."""
+    values = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", text, flags=re.MULTILINE)
+        if len(matches) != 1:
+            raise TrimError(f"expected one {name} line, found {len(matches)}")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise TrimError(f"{name} reads {matches[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise TrimError(f"{name} reads {value}")
+        values[name] = value
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# Every reading is one operating point in one run, so that a mismatch sample
+# stays the same across codes, supplies and temperatures.
+DECK = """\
+bias trim readings
+.include {header}
+.include {netlist}
+
+vsupply  vdd   0 {trim_vdd}
+vpd      pd    0 0
+vtrim0   trim0 0 0
+vtrim1   trim1 0 0
+vtrim2   trim2 0 0
+vtrim3   trim3 0 0
+
+xdut     pd trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
+
+* ib_s1 into the opamp1 input diode, the rest into opamp2 diodes
+vsense   ib1 ib1d 0
+xload1   ib1d ib1d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xload2   ib2  ib2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload3   ib3  ib3  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload4   ib4  ib4  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload5   ib5  ib5  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload6   ib6  ib6  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+rtest    itest 0 {resistor}
+
+.control
+set num_threads=1
+{steps}
+quit 0
+.endc
+.end
+"""
+
+
+def reading_steps(vdd, temperature, quantity, prefix, codes):
+    """Control lines that read one quantity at every code listed."""
+    lines = [f"option temp={temperature}", f"alter vsupply dc={vdd}"]
+    for code in codes:
+        for bit, level in enumerate(code_bits(code)):
+            lines.append(f"alter vtrim{bit} dc={level * vdd}")
+        lines += ["destroy all", "op", f"let reading = {quantity}",
+                  f'echo "{prefix}_{code} = $&reading"']
+    return lines
+
+
+def trim_deck(header, netlist, vdd):
+    codes = range(CODES)
+    steps = (reading_steps(TRIM_VDD, TRIM_TEMP, "v(itest)", "itest", codes)
+             + reading_steps(vdd, TRIM_TEMP, "i(vsense)", "ib", codes)
+             + reading_steps(vdd, COLD_TEMP, "i(vsense)", "cold", codes)
+             + reading_steps(vdd, HOT_TEMP, "i(vsense)", "hot", codes))
+    return DECK.format(header=header, netlist=netlist, trim_vdd=TRIM_VDD,
+                       resistor=TEST_RESISTOR, steps="\n".join(steps))
+
+
+def run_deck(text, folder):
+    deck = Path(folder) / "trim.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise TrimError("ngspice timed out on trim.sp") from None
+    (Path(folder) / "trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice failed on trim.sp (exit {result.returncode})")
+    return result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def figures(readings):
+    """error_pct, spread_pct, drift_pct and the picked code from the readings."""
+    ratios = [readings[f"itest_{code}"] / VREF for code in range(CODES)]
+    code = choose_code(ratios)
+    trimmed = readings[f"ib_{code}"]
+    if not trimmed > 0:
+        raise TrimError(f"ib_s1 reads {trimmed} A with code {code}")
+    return {
+        "code": code,
+        "ratio": ratios[code],
+        "error_pct": abs(percent_error(trimmed, TARGET_A)),
+        "spread_pct": abs(percent_error(readings[f"ib_{MIDDLE_CODE}"], TARGET_A)),
+        "drift_pct": drift_percent(readings[f"cold_{code}"], readings[f"hot_{code}"], trimmed),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise TrimError(f"corner setting missing or unreadable: {error}") from None
+    cells = Path(netlist).read_text()
+    if not re.search(r"^\.subckt\s+bias\s", cells, flags=re.MULTILINE | re.IGNORECASE):
+        raise TrimError("the netlist holds no subcircuit bias")
+
+    output = run_deck(trim_deck(header, netlist, vdd), folder)
+    names = [f"{prefix}_{code}" for prefix in ("itest", "ib", "cold", "hot") for code in range(CODES)]
+    result = figures(parse_values(output, names))
+
+    print(f"trimmed at {TRIM_VDD} V and {TRIM_TEMP:g} C to code {result['code']:04b}, "
+          f"V(itest)/Vref {result['ratio']:.4f}; ib_s1 read at {vdd} V")
+    print(f"error_pct = {result['error_pct']:.4f}")
+    print(f"spread_pct = {result['spread_pct']:.4f}")
+    print(f"drift_pct = {result['drift_pct']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,140 @@
+# ==============================================================================
+# test_trim.py  code choice, percentages and readings of the trim
+# ==============================================================================
+import math
+from pathlib import Path
+
+import pytest
+
+from model.trim import (CODES, TrimError, choose_code, code_bits, drift_percent, figures,
+                        parse_values, percent_error, trim_deck)
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAMES = [f"{prefix}_{code}" for prefix in ("itest", "ib", "cold", "hot") for code in range(CODES)]
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+def test_code_bits_trim3_is_msb():
+    assert code_bits(0b1000) == [0, 0, 0, 1]
+    assert code_bits(0b0001) == [1, 0, 0, 0]
+    assert code_bits(0b1101) == [1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_code_bits_rejects_out_of_range(code):
+    with pytest.raises(TrimError):
+        code_bits(code)
+
+
+def test_choose_code_nearest_to_one_in_both_orders():
+    ratios = [0.7 + 0.04 * code for code in range(CODES)]
+    ratios[3], ratios[9] = 0.99, 1.02
+    assert choose_code(ratios) == 3
+    ratios[3], ratios[9] = 1.02, 0.99
+    assert choose_code(ratios) == 9
+    assert choose_code(list(reversed([0.7 + 0.04 * code for code in range(CODES)]))) == 7
+
+
+def test_choose_code_takes_the_lower_code_on_a_tie():
+    ratios = [2.0] * CODES
+    ratios[4] = ratios[11] = 1.5
+    assert choose_code(ratios) == 4
+
+
+@pytest.mark.parametrize("ratios", [[1.0] * 15, [1.0] * 15 + [math.nan], [1.0] * 15 + [-1.0]])
+def test_choose_code_rejects_garbled_ratios(ratios):
+    with pytest.raises(TrimError):
+        choose_code(ratios)
+
+
+# ------------------------------------------------------------------------------
+# Percentages
+# ------------------------------------------------------------------------------
+def test_percent_error_sign_and_size():
+    assert percent_error(21e-6, 20e-6) == pytest.approx(5.0)
+    assert percent_error(19e-6, 20e-6) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("value, target", [(1.0, 0.0), (math.nan, 20e-6)])
+def test_percent_error_rejects_bad_input(value, target):
+    with pytest.raises(TrimError):
+        percent_error(value, target)
+
+
+def test_drift_percent_known_answer_in_both_orders():
+    assert drift_percent(15e-6, 25e-6, 20e-6) == pytest.approx(50.0)
+    assert drift_percent(25e-6, 15e-6, 20e-6) == pytest.approx(-50.0)
+
+
+def test_drift_percent_rejects_zero_reference():
+    with pytest.raises(TrimError):
+        drift_percent(15e-6, 25e-6, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+def readings():
+    values = {}
+    for code in range(CODES):
+        values[f"itest_{code}"] = 0.57 + 0.032 * code
+        values[f"ib_{code}"] = 19e-6 + 0.5e-6 * (code - 7)
+        values[f"cold_{code}"] = 16e-6
+        values[f"hot_{code}"] = 22e-6
+    return values
+
+
+def test_figures_known_answer():
+    result = figures(readings())
+    assert result["code"] == 7
+    assert result["ratio"] == pytest.approx(0.794 / 0.8)
+    assert result["error_pct"] == pytest.approx(5.0)
+    assert result["spread_pct"] == pytest.approx(2.5)
+    assert result["drift_pct"] == pytest.approx(100 * 6 / 19)
+
+
+def test_figures_reports_magnitudes_of_errors():
+    values = readings()
+    values["ib_7"] = 21e-6
+    values["ib_8"] = 21.5e-6
+    result = figures(values)
+    assert result["error_pct"] == pytest.approx(5.0)
+    assert result["spread_pct"] == pytest.approx(7.5)
+
+
+def test_parse_values_reads_a_trim_log():
+    text = (CASES / "trim_log.txt").read_text()
+    values = parse_values(text, NAMES)
+    assert values["itest_8"] == pytest.approx(0.800641)
+    assert values["ib_0"] == pytest.approx(1.29687e-05)
+    assert figures(values)["code"] == 8
+
+
+def test_parse_values_fails_on_a_garbled_log():
+    with pytest.raises(TrimError):
+        parse_values((CASES / "trim_garbled.txt").read_text(), NAMES)
+
+
+@pytest.mark.parametrize("text", ["", "ib_3 = \n", "ib_3 = abc\n", "ib_3 = nan\n",
+                                  "ib_3 = 1e-5\nib_3 = 2e-5\n"])
+def test_parse_values_fails_on_missing_or_garbled(text):
+    with pytest.raises(TrimError):
+        parse_values(text, ["ib_3"])
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def test_trim_deck_steps_every_code_at_each_setting():
+    deck = trim_deck("header.spice", "cells.spice", 1.7)
+    assert ".include header.spice" in deck and ".include cells.spice" in deck
+    assert deck.count("\nop\n") == 4 * CODES
+    for name in NAMES:
+        assert f'echo "{name} = $&reading"' in deck
+    assert "option temp=27.0\nalter vsupply dc=1.8" in deck
+    assert "option temp=-40.0\nalter vsupply dc=1.7" in deck
+    # code 1000 at the trim supply drives trim3 alone
+    code8 = deck.split('echo "itest_7')[1].split('echo "itest_8')[0]
+    assert "alter vtrim3 dc=1.8" in code8 and "alter vtrim0 dc=0.0" in code8
