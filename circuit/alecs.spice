@@ -8,7 +8,11 @@
 * ------------------------------------------------------------------------------
 * Clocks and bias
 * ------------------------------------------------------------------------------
-xclock   clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss clockgen
+* Reset stops the phases as power-down does, so that every CMFB capacitor
+* is preset and the loops start from their working charge after a reset.
+xhold    pd reset hold_n vdd vss nor2 wn=0.42 wp=1.68
+xholdb   hold_n hold vdd vss inv wn=0.42 wp=0.84
+xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd vss clockgen
 
 xbias    pd trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 ib5 ib6 itest vdd vss bias
 

@@ -28,9 +28,12 @@ xtail tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=64 l=1 as=18.56 ad=18.56 ps
 xinp  foldn inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xinn  foldp inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* folding sources (110 uA) and cascodes
-xtopp foldp vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 as=15.95 ad=15.95 ps=110.58 pd=110.58
-xtopn foldn vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 as=15.95 ad=15.95 ps=110.58 pd=110.58
+* Folding sources (107 uA) and cascodes. The width is set by simulation, at
+* which the second stage matches its pfet load with cmc at the bias replica.
+* The fold current is the difference of two mirrored currents, and at w=55 it
+* came out at 19 uA instead of 30 uA.
+xtopp foldp vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xtopn foldn vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xcasp firstp vbc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcasn firstn vbc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 

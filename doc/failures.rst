@@ -1,0 +1,56 @@
+.. ==============================================================================
+.. failures.rst  design failures met and their fixes
+.. ==============================================================================
+
+Design failures
+===============
+
+Each failure below was met in a simulation of this project. The note gives the
+run that showed it, its cause and its fix.
+
+1. Stage feedback on the wrong input
+------------------------------------
+
+In the first stage-1 transient at tt the residue railed at 1.75 V differential.
+The flip capacitor that goes to ``outp`` sits on ``sump``, and ``sump`` was
+wired to the non-inverting input of the opamp, so the amplify loop was positive.
+``sump`` now drives the inverting input in ``stage1`` and ``stage``.
+
+2. opamp1 output common mode 0.4 V high
+---------------------------------------
+
+With the feedback fixed, the stage-1 transient at tt settled its output common
+mode at 1.33 V instead of 0.9 V, and the pfet loads left the amplify phase
+slow. The switched-capacitor CMFB drove only 30% of the second-stage pfet load,
+while the second-stage nfet current follows the 30 uA fold current, which is
+the difference of two mirrored currents and carries their ratio error three
+times over. An operating point in the power-down preset showed it: the fold
+current came out at 19 uA instead of 30 uA, so the second stage sank 143 uA
+against 206 uA of pfet load. The folding sources were widened until the two
+match with ``cmc`` at the bias replica, and the whole pfet load is now driven
+from the CMFB node. The common mode now settles within 6 mV of Vcm in the
+stage-1 transient at tt, and the reset returns the output to zero.
+
+3. opamp1 slew in amplify
+-------------------------
+
+In the same run the residue slewed at 24 V/us differential and was still 20 mV
+short at the end of amplify. The 1.8 pF Miller capacitors, sized for 90 degrees
+of margin, took the second stage's current. They are now 0.9 pF, and the 0.8 V
+step settles within about 25 ns at tt in the stage-1 transient.
+
+4. Ping-pong bit clocked by the early phase
+-------------------------------------------
+
+The ping-pong bit ``pp`` was clocked on the fall of ``p2e``, 1 ns before ``p2``
+falls. The set select switches follow ``pp``, so for that nanosecond the set
+that had just been sampled was joined to the summing node while the opamp still
+amplified. ``pp`` is now clocked on the fall of ``p2``.
+
+5. Settling figure lost between the two runs
+--------------------------------------------
+
+The first ``stage1_settling`` run printed an empty ``error_mv``. The deck keeps
+the fast run's output as a vector, and ngspice's ``reset`` before the slow run
+starts a new plot in which that vector does not exist. The fast figure is now
+kept in a string variable across the reset.
