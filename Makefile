@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile  build of the converter logic for d_cosim
+# Makefile  logic build, converter run and tests
 # ==============================================================================
 BUILD   := build
 NGSPICE := $(shell command -v ngspice)
@@ -19,3 +19,28 @@ logic: $(BUILD)/logic/alecs_logic.vvp
 $(BUILD)/logic/alecs_logic.vvp: logic/alecs_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s alecs_logic -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Converter run and tests
+# ------------------------------------------------------------------------------
+# signoff run ends with SIGNOFF OPEN and exit 0 while every miss is on the
+# pending list, so the test target fails only on a miss that is not listed.
+PYTHON  := python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup sine test unit signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sine: setup logic
+	signoff sim signoff/alecs.toml adc_sine --corner tt
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
