@@ -106,7 +106,8 @@ rdcn     sumn vcm 1e12 noisy=0
 rdpp     plp  vcm 1e12 noisy=0
 rdpn     pln  vcm 1e12 noisy=0
 
-xdut     sump sumn outp outn vcm ibias rst rstb amp ampb pdx pdxb vdd 0 {opamp}
+* the outp feedback capacitor sits on sump, the inverting input
+xdut     sumn sump outp outn vcm ibias rst rstb amp ampb pdx pdxb vdd 0 {opamp}
 
 * next stage and comparators
 xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
