@@ -93,6 +93,11 @@ xlc3  c3  c3l  vdd 0 inv
 xlc2  c2  c2l  vdd 0 inv
 xlc1  c1  c1l  vdd 0 inv
 
+* A decision at 1 mV rests on top-plate voltages that the default tolerance
+* of 1e-3 lets drift by about as much, which moved the thresholds by tens of
+* millivolts.
+.option reltol=1e-5 vntol=1e-8
+
 .control
 set num_threads=1
 save hip hin lip lin f3p f3n f2p f2n f1p f1n hch lcl a3 b2 c1

@@ -1,38 +1,53 @@
 * ==============================================================================
-* comparator.spice  charge-distribution StrongARM comparator
+* comparator.spice  charge-distribution StrongARM comparator with hold
 * ==============================================================================
-* The threshold on V(inp) - V(inn) is ratio * (V(refp) - V(refn)). The input
-* capacitors go from the input to vcm and the reference capacitors from vcm to
-* their reference when track falls, so vcm cancels from the threshold.
-* Both capacitors share one width and scale by length, which keeps the ratio
-* within 5% over the MIM width corners. Use ratio 1/4 or more: the reference
-* capacitor reaches its minimum length of 1 um at 1/4.
+* The threshold on V(inp) - V(inn) is ratio * (V(refp) - V(refn)). In track
+* the top plates sit at vcm, the input capacitors follow the input and the
+* reference capacitors hold refn on the xp side and refp on the xn side. When
+* track falls each pair of bottom plates is shorted, so only differences reach
+* the latch and its input common mode stays at vcm.
+*
+* The input capacitor is four square units. The reference capacitor is shaped
+* so that its edge-to-area ratio follows the units, which holds the ratio over
+* the MIM width corners: one unit at ratio 1/4, and at 1/2 a 1 um wide strip
+* of twice the area. Use ratio 1/4 or more.
 .subckt comparator inp inn refp refn vcm track latch outp outn vdd vss ratio=0.25
-.param capw = 2.0
-.param cinl = 4.45
-.param crefl = {ratio*(cinl+0.15)-0.15}
+.param capu = 1.7
+.param capa = {capu+0.15}
+.param crwe = {max(1.15, capa*(4*ratio-2*sqrt(max(0, 4*ratio*ratio-ratio))))}
+.param crw  = {crwe-0.15}
+.param crl  = {4*ratio*capa*capa/crwe-0.15}
 
 * track complement
-xtrack track trackb vdd vss inv wn=0.42 wp=0.84
+xtrackp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtrackn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
-* input capacitors, 19.8 fF a side
+* input capacitors, four 6.8 fF units a side
 xsip  inp  bip  track  trackb vdd vss tgate wn=0.6 wp=1.2
 xsin  inn  bin  track  trackb vdd vss tgate wn=0.6 wp=1.2
-xsbp  bip  trackb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xsbn  bin  trackb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xcip  xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capw} l={cinl}
-xcin  xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capw} l={cinl}
+xcip1 xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcip2 xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcip3 xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcip4 xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcin1 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcin2 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcin3 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
+xcin4 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 
-* reference capacitors, ratio times the input capacitors
-xsvp  brp  track  vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xsvn  brn  track  vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xsrp  refp brp trackb track vdd vss tgate wn=0.42 wp=0.84
-xsrn  refn brn trackb track vdd vss tgate wn=0.42 wp=0.84
-xcrp  xp   brp  sky130_fd_pr__cap_mim_m3_1 w={capw} l={crefl}
-xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={capw} l={crefl}
+* reference capacitors, crossed in track
+xsrp  refn brp  track  trackb vdd vss tgate wn=0.42 wp=0.84
+xsrn  refp brn  track  trackb vdd vss tgate wn=0.42 wp=0.84
+xcrp  xp   brp  sky130_fd_pr__cap_mim_m3_1 w={crw} l={crl}
+xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={crw} l={crl}
+
+* The shorted bottom plates float near vcm, where a low-threshold pfet
+* conducts better than the nfet at ss_cold. Charge injected into them moves
+* only their common mode.
+xsbot bip  track bin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsref brp  track brn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * top plates at vcm while tracking
 xstp  xp   track vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -52,23 +67,22 @@ xm4   on   op    an   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xm5   op   on    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm6   on   op    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* precharge while latch is low
+* Only op and on are precharged. At the end of a decision ap and an are both
+* pulled to the tail, so they start every reset from the same level.
 xr1   op   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 xr2   on   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xr3   ap   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xr4   an   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
-* SR latch
+* Hold
 * ------------------------------------------------------------------------------
-* Inverters isolate op and on from the SR latch: a gate of the latch loads them
-* by its state, which gave a hysteresis of more than 1 mV.
-xbufp op opb vdd vss inv wn=0.42 wp=0.84
-xbufn on onb vdd vss inv wn=0.42 wp=0.84
-
-* on falls when xn is above xp, which sets outp
-xsrset   opb outn outp vdd vss nor2 wn=0.84 wp=1.68
-xsrreset onb outp outn vdd vss nor2 wn=0.84 wp=1.68
+* The pfet on the falling side of the latch sets its output, and the other
+* output is pulled down by a weak nfet that the set output turns on. The set
+* output is then held by its off pfet, whose leakage is larger than that of
+* the long nfet below it, until the next decision.
+xsetp outp on   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xsetn outn op   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholp outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholn outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * estimated wire loads
 cwxp   xp   vss 1f
