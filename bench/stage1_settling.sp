@@ -40,9 +40,9 @@ vdn      dn       0      0
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* The sample of period k is +Vref/2 for even k, and each edge falls half a
+* The sample of period k is -Vref/2 for even k, and each edge falls half a
 * period before its sampling edge. The last amplify, in period 7, takes the
-* positive sample of period 6.
+* negative sample of period 6.
 .param vhi = 1.1
 .param vlo = 0.7
 vinps    inp_src  0      pwl(0 {vhi}

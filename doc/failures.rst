@@ -54,3 +54,30 @@ The first ``stage1_settling`` run printed an empty ``error_mv``. The deck keeps
 the fast run's output as a vector, and ngspice's ``reset`` before the slow run
 starts a new plot in which that vector does not exist. The fast figure is now
 kept in a string variable across the reset.
+
+6. opamp2 common mode held high by its CMFB switches
+----------------------------------------------------
+
+In a stage transient of opamp2 at ss_hot the output common mode sat at 1.07 V
+to 1.29 V and the residue fell 4% short after 40 ns. The control-side CMFB
+switches were nfets at about 1.2 V, which barely conduct at ss_hot, so the
+refresh charge never finished. They are now pfets, and the common mode holds
+at 0.895 V.
+
+7. Comparator thresholds wrong by the simulator's tolerance
+-----------------------------------------------------------
+
+``comparator_threshold`` at tt printed about -36.5 mV on every threshold, and
+at ss_cold no measure ran. The default relative tolerance of 1e-3 let the latch
+input voltages drift by about a millivolt a step. The bench now sets
+``reltol=1e-5`` and ``vntol=1e-8``, and the thresholds land within 1.1 mV of
+their nominal values at tt and ss_cold.
+
+8. Whole-converter run over its CPU budget
+------------------------------------------
+
+The first whole-converter runs took 30 CPU minutes for ``adc_ramp`` at tt,
+twice the budget of 15. The comparators held 585 of about 1,400 transistors.
+The comparator was redrawn with 27 transistors (a crossed reference network
+shorted at the end of track, a latch with two precharge devices and a
+four-device hold), which brings the converter to 1,214 transistors.
