@@ -18,22 +18,22 @@ xcmfb outp outn vcm cmc vbp amp ampb pdx vdd vss opamp1_cmfb
 xbn   ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xbpn  vbp   ibias vss  vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xbp   vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* cascode gate one weak pfet drop below vdd, leaving about 0.25 V on the
-* folding current sources
+* cascode gate low enough to keep the folding sources saturated (80 mV above
+* vdsat at ss_cold), because in triode they shunted half the signal current
 xbcn  vbc   ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbc   vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbc   vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * input pair and tail (160 uA), low threshold for tail headroom at ss_cold
 xtail tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xinp  foldn inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xinn  foldp inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* Folding sources (107 uA) and cascodes. The width is set by simulation, at
-* which the second stage matches its pfet load with cmc at the bias replica.
-* The fold current is the difference of two mirrored currents, and at w=55 it
-* came out at 19 uA instead of 30 uA.
-xtopp foldp vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xtopn foldn vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58
+* Folding sources (105 uA) and cascodes. The width is set by simulation, at
+* which the second stage matches its pfet load with cmc within 15 mV of the
+* bias replica at every corner. The fold current is the difference of two
+* mirrored currents, so 2% of width moves cmc by about 8 mV.
+xtopp foldp vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 as=15.95 ad=15.95 ps=110.58 pd=110.58
+xtopn foldn vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=1 as=15.95 ad=15.95 ps=110.58 pd=110.58
 xcasp firstp vbc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcasn firstn vbc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
