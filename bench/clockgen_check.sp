@@ -451,6 +451,7 @@ else
   let failures = failures + 1
 end
 
+echo "failed_checks = $&failures"
 if failures > 0
   echo "clockgen check: $&failures checks failed"
   quit 1

@@ -282,29 +282,31 @@ if misses > 0
   let failures = failures + 1
 end
 
-* valid edges: up on the fifth rising edge after each release, down at once on pd
+* valid edges: up on the fifth rising edge after each release, down at once on
+* pd, each 2 ns (the d_cosim output delay) plus the bridge after its cause
 let rise1 = floor(1e11*(t_valid1 - 900.5e-9) + 0.5)/100
 let rise2 = floor(1e11*(t_valid2 - 2900.5e-9) + 0.5)/100
 let drop = floor(1e11*(t_drop - 2050.5e-9) + 0.5)/100
-if rise1 > 0 and rise1 < 1
+if rise1 > 2 and rise1 < 3
   echo "check valid_after_reset $&rise1 ns after clk ok"
 else
-  echo "check valid_after_reset $&rise1 ns after the clk edge at 900 ns FAIL (0 to 1 ns)"
+  echo "check valid_after_reset $&rise1 ns after the clk edge at 900 ns FAIL (2 to 3 ns)"
   let failures = failures + 1
 end
-if rise2 > 0 and rise2 < 1
+if rise2 > 2 and rise2 < 3
   echo "check valid_after_pd $&rise2 ns after clk ok"
 else
-  echo "check valid_after_pd $&rise2 ns after the clk edge at 2900 ns FAIL (0 to 1 ns)"
+  echo "check valid_after_pd $&rise2 ns after the clk edge at 2900 ns FAIL (2 to 3 ns)"
   let failures = failures + 1
 end
-if drop > 0 and drop < 1
+if drop > 2 and drop < 3
   echo "check valid_drop_on_pd $&drop ns after pd ok"
 else
-  echo "check valid_drop_on_pd $&drop ns after pd FAIL (0 to 1 ns)"
+  echo "check valid_drop_on_pd $&drop ns after pd FAIL (2 to 3 ns)"
   let failures = failures + 1
 end
 
+echo "failed_checks = $&failures"
 if failures > 0
   echo "logic cosim check: $&failures checks failed"
   quit 1

@@ -27,7 +27,11 @@ ain [clk pd reset c1h c1l c2h c2l c3h c3l c4h c4l c5h c5l c6h c6l f1 f2 f3]
 alogic [dclk dpd dreset dc1h dc1l dc2h dc2l dc3h dc3l dc4h dc4l dc5h dc5l dc6h
 + dc6l df1 df2 df3] [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + dvalid] logic_core
-.model logic_core d_cosim simulation="ivlng" delay=100p
+* The output delay is kept above the longest analog step (2 ns). With a
+* shorter one, a logic output due inside an analog step truncates that step,
+* and a truncated step that ngspice then rejects runs Icarus backwards
+* ("time reversal" in the Icarus shim).
+.model logic_core d_cosim simulation="ivlng" delay=2n
 + sim_args=["$ROOT/build/logic/alecs_logic.vvp"]
 
 * ------------------------------------------------------------------------------
