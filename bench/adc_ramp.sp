@@ -52,8 +52,8 @@ rinn     inn_src  vinn   50
 xdut     vinp vinn vrefp vrefn vcm clk pd reset trim0 trim1 trim2 trim3 itest
 +        code7 code6 code5 code4 code3 code2 code1 code0 valid vdd 0 alecs
 
-* The 2 ns step limit gave the same codes as 0.5 ns in a run at tt, in two
-* thirds of the time.
+* The step limit is the output delay of the logic in d_cosim, which must
+* not be shorter than an analog step.
 .tran 0.1n {tstop} 0 2n
 
 .control
