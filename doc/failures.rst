@@ -81,3 +81,22 @@ twice the budget of 15. The comparators held 585 of about 1,400 transistors.
 The comparator was redrawn with 27 transistors (a crossed reference network
 shorted at the end of track, a latch with two precharge devices and a
 four-device hold), which brings the converter to 1,214 transistors.
+
+9. Noise estimate taken at a dead operating point
+-------------------------------------------------
+
+The first noise estimate gave 0.26 mV rms at tt and 125 C, but its stage-1
+network had no DC path for the output common mode or the CMFB node. The
+operating point was set by leakage, with the outputs at 1.72 V and the input
+pair off. Noiseless controlled sources behind huge inductors now close the
+differential and common-mode operating points, the outputs sit at 0.89 V, and
+the estimate is 0.35 mV rms.
+
+10. Logic running backwards in time
+-----------------------------------
+
+The first whole-converter run through the sign-off stopped on 21 "time
+reversal" errors of the Icarus shim. The logic's output delay in d_cosim was
+100 ps, shorter than an analog step, so a code change truncated the step it
+fell in, and when ngspice then rejected that step Icarus had to step back. The
+output delay is now 2 ns, the step limit of the converter runs.

@@ -73,8 +73,11 @@ def parse_total(text, name="onoise_total"):
 # ------------------------------------------------------------------------------
 # Amplify networks
 # ------------------------------------------------------------------------------
-# The summing nodes take their DC level through noiseless resistors, far above
-# the impedance of the capacitors in the band.
+# Neither the summing nodes nor the CMFB node have a DC path in amplify. Huge
+# inductors from noiseless controlled sources close the operating point: the
+# summing nodes follow vcm plus half the differential output, which is unity
+# gain at DC, and cmc takes the level that the CMFB capacitors reach after
+# many refresh cycles. The inductors are open at every frequency of the sweep.
 NETWORK = """\
 noise of the {name} amplify network
 .include {header}
@@ -101,8 +104,12 @@ xflp     flp outp amp ampb vdd 0 tgate wn={flip_wn} wp={flip_wp}
 xfln     fln outn amp ampb vdd 0 tgate wn={flip_wn} wp={flip_wp}
 xdzp     dcp amp vcm 0 sky130_fd_pr__nfet_01v8_lvt w={dac_w} l=0.15 as={dac_a} ad={dac_a} ps={dac_p} pd={dac_p}
 xdzn     dcn amp vcm 0 sky130_fd_pr__nfet_01v8_lvt w={dac_w} l=0.15 as={dac_a} ad={dac_a} ps={dac_p} pd={dac_p}
-rdcp     sump vcm 1e12 noisy=0
-rdcn     sumn vcm 1e12 noisy=0
+bdcp     dcp_src 0 v = v(vcm) + (v(outp) - v(outn))/2
+bdcn     dcn_src 0 v = v(vcm) - (v(outp) - v(outn))/2
+ldcp     dcp_src sump 1e12
+ldcn     dcn_src sumn 1e12
+bcm      cm_src 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(xdut.vbp)
+lcm      cm_src xdut.cmc 1e12
 rdpp     plp  vcm 1e12 noisy=0
 rdpn     pln  vcm 1e12 noisy=0
 
