@@ -57,7 +57,37 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads; no
+block is drawn yet), from a `signoff sim` run of the bench named, at the corner given. The noise figure is an
+estimate from .noise of each amplify network plus kT/C.
+
+| Row | Figure | Limit | Bench, corner |
+|---|---|---|---|
+| sine_sndr | 49.38 dB | at least 47 dB | adc_sine, tt |
+| power | 2.77 mW | at most 14 mW | adc_sine, tt |
+| wake | 0.66 us | at most 2 us | adc_ramp, tt |
+| ramp_linearity | 0 LSB | at most 1 LSB | adc_ramp, tt |
+| pd_current | 0.30 uA | at most 10 uA (stretch, ff_hot) | adc_ramp, tt |
+| opamp1_gain | 63.8 dB to 65.9 dB | at least 60 dB | opamp1_loop, all four corners |
+| opamp1_stability | 79.1 deg to 89.7 deg | at least 60 deg | opamp1_loop, all four corners |
+| opamp2_stability | 87.8 deg to 99.9 deg | at least 60 deg | opamp2_loop, all four corners |
+| settling | 1.04 mV, 0.37 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
+| noise | 0.35 mV to 0.36 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C |
+| bias_startup | 0.37 us | at most 1 us | bias_startup, tt, ss_cold, ss_hot, ff_hot |
+| bias_trim | 4.4% to 4.8% worst of 24 runs | at most 5% | trim, tt, ss_hot, ff_hot |
+
+The ideal 8-bit quantiser gives 48.99 dB on the same 64-sample record. The model rows, the logic bench and
+flow, and the drawn front end are not built yet and stand in `signoff/pending`.
+
+The whole-converter runs were timed with one ngspice thread, two runs sharing the 8-core machine. Both are
+over the plan's budget of 15 CPU minutes a run, which stands in `signoff/pending`.
+
+| Run | Transistors | Simulated time | CPU minutes |
+|---|---|---|---|
+| adc_sine, tt | 1,214 | 7.8 us | 33.6 |
+| adc_ramp, tt | 1,214 | 6.9 us | 26.5 |
+
+The CI wall time of a whole run on a clean clone is given in section 4.
 
 ## 4. Tools
 
