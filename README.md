@@ -87,7 +87,8 @@ over the plan's budget of 15 CPU minutes a run, which stands in `signoff/pending
 | adc_sine, tt | 1,214 | 7.8 us | 33.6 |
 | adc_ramp, tt | 1,214 | 6.9 us | 26.5 |
 
-The CI wall time of a whole run on a clean clone is given in section 4.
+A whole CI run on a clean clone (`.ci/run`) took 42 minutes of wall time on the 8-core machine, most of it
+the five whole-converter runs in parallel.
 
 ## 4. Tools
 
