@@ -58,16 +58,17 @@ The macro's pins are listed in the table below.
 ## 3. Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads; no
-block is drawn yet), from a `signoff sim` run of the bench named, at the corner given. The noise figure is an
+block is drawn yet), from a `signoff sim` run of the bench named, or from the CI run of `signoff run` for the corners of
+adc_ramp, at the corner given. The noise figure is an
 estimate from .noise of each amplify network plus kT/C.
 
 | Row | Figure | Limit | Bench, corner |
 |---|---|---|---|
 | sine_sndr | 49.38 dB | at least 47 dB | adc_sine, tt |
 | power | 2.77 mW | at most 14 mW | adc_sine, tt |
-| wake | 0.66 us | at most 2 us | adc_ramp, tt |
-| ramp_linearity | 0 LSB | at most 1 LSB | adc_ramp, tt |
-| pd_current | 0.30 uA | at most 10 uA (stretch, ff_hot) | adc_ramp, tt |
+| wake | 0.66 us to 0.86 us | at most 2 us | adc_ramp, all four corners |
+| ramp_linearity | 0 LSB to 1 LSB (1 LSB at ss_cold) | at most 1 LSB | adc_ramp, all four corners |
+| pd_current | 16.6 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
 | opamp1_gain | 63.8 dB to 65.9 dB | at least 60 dB | opamp1_loop, all four corners |
 | opamp1_stability | 79.1 deg to 89.7 deg | at least 60 deg | opamp1_loop, all four corners |
 | opamp2_stability | 87.8 deg to 99.9 deg | at least 60 deg | opamp2_loop, all four corners |
