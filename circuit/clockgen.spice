@@ -36,7 +36,7 @@ xgap2q   late2 late2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={gapl} as=0.12
 xgap2m   late2 late2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={gapl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
-* Early lead
+* Early-edge delay
 * ------------------------------------------------------------------------------
 xlead1p  lead1_mid early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlead1n  lead1_mid early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={leadl} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
