@@ -21,6 +21,25 @@ $(BUILD)/logic/alecs_logic.vvp: logic/alecs_logic.sv
 	iverilog -g2012 -s alecs_logic -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn front end
+# ------------------------------------------------------------------------------
+# Each script in layout/ draws one block with the kit's device generators and
+# writes build/layout/CELL.gds. Magic runs in the build folder, so that what
+# it leaves beside the GDS stays out of the tree.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := capshare opamp1
+
+.PHONY: layout
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(dir $@)$*.log; echo "no $@ written"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Converter run and tests
 # ------------------------------------------------------------------------------
 # signoff run ends with SIGNOFF OPEN and exit 0 while every miss is on the
