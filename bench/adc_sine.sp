@@ -60,6 +60,9 @@ xdut     vinp vinn vrefp vrefn vcm clk pd reset trim0 trim1 trim2 trim3 itest
 * not be shorter than an analog step.
 .tran 0.1n {tstop} 0 2n
 
+* KLU in place of Sparse 1.3 gives the same codes at a third of the CPU
+.options klu
+
 .control
 save code7 code6 code5 code4 code3 code2 code1 code0 valid i(vsupply)
 run
