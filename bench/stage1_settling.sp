@@ -2,13 +2,14 @@ stage1_settling: stage-1 residue settling after a conversion of the opposite pol
 * ==============================================================================
 * stage1_settling.sp  stage-1 settling error against a ten times longer amplify
 * ==============================================================================
-* The DAC code is held at zero and the input alternates between -Vref/2 and
-* +Vref/2, so each amplify steps the output by 0.8 V differential from the
+* The input alternates between the full-scale ends and the DAC follows it from
+* dp to dn, so each amplify steps the output by 0.8 V differential from the
 * reset, after a conversion of the other sign. The error is the output at the
 * end of the last amplify less the output of the same run with a ten times
 * slower clock.
 .include circuit/stage.spice
 .include circuit/subadc.spice
+.include bench/settling_drive.spice
 
 .param period  = 100n
 .param tclock  = 5n
@@ -32,37 +33,8 @@ vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
 rclk     clk_src  clk    50
 vpd      pd       0      0
 
-* DAC code zero
-vdp      dp       0      0
-vdz      dz       0      {vdd}
-vdn      dn       0      0
-
-* ------------------------------------------------------------------------------
-* Input
-* ------------------------------------------------------------------------------
-* The sample of period k is -Vref/2 for even k, and each edge falls half a
-* period before its sampling edge. The last amplify, in period 7, takes the
-* negative sample of period 6.
-.param vhi = 1.1
-.param vlo = 0.7
-vinps    inp_src  0      pwl(0 {vhi}
-+ {tclock+0.5*period} {vhi} {tclock+0.5*period+1n} {vlo}
-+ {tclock+1.5*period} {vlo} {tclock+1.5*period+1n} {vhi}
-+ {tclock+2.5*period} {vhi} {tclock+2.5*period+1n} {vlo}
-+ {tclock+3.5*period} {vlo} {tclock+3.5*period+1n} {vhi}
-+ {tclock+4.5*period} {vhi} {tclock+4.5*period+1n} {vlo}
-+ {tclock+5.5*period} {vlo} {tclock+5.5*period+1n} {vhi}
-+ {tclock+6.5*period} {vhi} {tclock+6.5*period+1n} {vlo})
-vinns    inn_src  0      pwl(0 {vlo}
-+ {tclock+0.5*period} {vlo} {tclock+0.5*period+1n} {vhi}
-+ {tclock+1.5*period} {vhi} {tclock+1.5*period+1n} {vlo}
-+ {tclock+2.5*period} {vlo} {tclock+2.5*period+1n} {vhi}
-+ {tclock+3.5*period} {vhi} {tclock+3.5*period+1n} {vlo}
-+ {tclock+4.5*period} {vlo} {tclock+4.5*period+1n} {vhi}
-+ {tclock+5.5*period} {vhi} {tclock+5.5*period+1n} {vlo}
-+ {tclock+6.5*period} {vlo} {tclock+6.5*period+1n} {vhi})
-rinp     inp_src  vinp   50
-rinn     inn_src  vinn   50
+* input and DAC code, from dp to dn and back
+xdrive   vinp vinn dp dz dn vdd 0 settling_drive
 
 * ------------------------------------------------------------------------------
 * Stage 1 and its stage-2 load

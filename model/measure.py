@@ -127,6 +127,29 @@ def ideal_codes(instants, frequency, amplitude, phase, offset, full_scale=1.6):
     return quantise(voltage, full_scale)
 
 
+def clipped_sine_error_lsb(codes, cycles_per_sample, amplitude, phase_deg, window_deg=10.0,
+                           offset=0.0, full_scale=1.6, step_deg=0.01):
+    """Largest distance of the codes from an ideal clipped quantiser of the sine, in LSB.
+
+    phase_deg is the sine's expected phase at the first code. The sampling
+    instant is not known to a nanosecond, so the phase is fitted within
+    window_deg of it: the figure is the least, over phases on a step_deg grid,
+    of the largest distance between the codes and the ideal clipped codes at that
+    phase. The window is narrow enough that an inverted record, or one a period
+    late, lies outside it.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 8:
+        raise MeasurementError("a clipped-sine record needs at least 8 codes")
+    if not np.all(np.isfinite(codes)) or np.any((codes < 0) | (codes > FULL_SCALE_CODES - 1)):
+        raise MeasurementError("a code is not a converter code")
+    turns = cycles_per_sample * np.arange(codes.size)
+    phases = np.radians(phase_deg + np.arange(-window_deg, window_deg + step_deg / 2, step_deg))
+    voltage = offset + amplitude * np.sin(2 * np.pi * turns[None, :] + phases[:, None])
+    distance = np.max(np.abs(codes[None, :] - quantise(voltage, full_scale)), axis=1)
+    return float(distance.min())
+
+
 def quantise(voltage, full_scale=1.6):
     """Ideal transfer of the converter: code = floor(128 (1 + v / Vref)), clipped."""
     lsb = full_scale / FULL_SCALE_CODES

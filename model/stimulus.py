@@ -27,6 +27,8 @@ SIGNAL_BIN = 31
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE_V = 1.6
 OFFSET_SPAN_LSB = 0.25
+OVERRANGE_DB = 3.0
+OVERRANGE_SAMPLES = 32
 
 # clk rises first at CLOCK_DELAY_NS; the front end samples SAMPLE_DELAY_NS after
 # a rising edge (the falling edge of p2e, just before the next rising edge), and
@@ -58,7 +60,7 @@ def read(path=STIMULUS):
     needed = ("clock_hz", "samples", "signal_bin", "amplitude_v", "phase_deg", "offset_v",
               "ideal_sndr_db", "warmup_periods", "clock_delay_ns", "sample_delay_ns",
               "read_delay_ns", "ramp_pd_ns", "ramp_hold_ns", "ramp_steps", "ramp_first_code",
-              "ramp_code_spacing")
+              "ramp_code_spacing", "overrange_db", "overrange_samples")
     missing = [name for name in needed if name not in values]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
@@ -129,6 +131,9 @@ def write(path=STIMULUS):
         ".param ramp_steps = 32",
         ".param ramp_first_code = 19",
         ".param ramp_code_spacing = 7",
+        "* over-range sine of adc_overrange: 3 dB above the sine, 2 dB over full scale",
+        f".param overrange_db = {OVERRANGE_DB:g}",
+        f".param overrange_samples = {OVERRANGE_SAMPLES}",
         "",
     ]
     Path(path).write_text("\n".join(lines))

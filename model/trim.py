@@ -136,9 +136,13 @@ def reading_steps(vdd, temperature, quantity, prefix, codes):
     return lines
 
 
+PREFIXES = ("itest", "ibtrim", "ib", "cold", "hot")
+
+
 def trim_deck(header, netlist, vdd):
     codes = range(CODES)
     steps = (reading_steps(TRIM_VDD, TRIM_TEMP, "v(itest)", "itest", codes)
+             + reading_steps(TRIM_VDD, TRIM_TEMP, "i(vsense)", "ibtrim", codes)
              + reading_steps(vdd, TRIM_TEMP, "i(vsense)", "ib", codes)
              + reading_steps(vdd, COLD_TEMP, "i(vsense)", "cold", codes)
              + reading_steps(vdd, HOT_TEMP, "i(vsense)", "hot", codes))
@@ -164,18 +168,35 @@ def run_deck(text, folder):
 # Figures
 # ------------------------------------------------------------------------------
 def figures(readings):
-    """error_pct, spread_pct, drift_pct and the picked code from the readings."""
+    """Figures of one trim from its readings.
+
+    error_pct, spread_pct and drift_pct are the rows' figures. The error is
+    split into its parts, which multiply: the code step left by the choice
+    (step_pct, as read on itest at the trim supply), the mismatch of the itest
+    and ib_s1 mirrors (mirror_pct, both at the trim supply) and the move of
+    ib_s1 from the trim supply to the reading supply (supply_pct).
+    largest_step_pct is the largest change of itest from one code to the next,
+    and range_codes the number of codes left beyond the picked one towards the
+    nearer end of the DAC.
+    """
     ratios = [readings[f"itest_{code}"] / VREF for code in range(CODES)]
     code = choose_code(ratios)
     trimmed = readings[f"ib_{code}"]
-    if not trimmed > 0:
-        raise TrimError(f"ib_s1 reads {trimmed} A with code {code}")
+    at_trim = readings[f"ibtrim_{code}"]
+    if not trimmed > 0 or not at_trim > 0:
+        raise TrimError(f"ib_s1 reads {trimmed} A and {at_trim} A with code {code}")
+    steps = [ratios[index + 1] - ratios[index] for index in range(CODES - 1)]
     return {
         "code": code,
         "ratio": ratios[code],
         "error_pct": abs(percent_error(trimmed, TARGET_A)),
         "spread_pct": abs(percent_error(readings[f"ib_{MIDDLE_CODE}"], TARGET_A)),
         "drift_pct": drift_percent(readings[f"cold_{code}"], readings[f"hot_{code}"], trimmed),
+        "step_pct": 100 * (ratios[code] - 1),
+        "mirror_pct": percent_error(at_trim, ratios[code] * TARGET_A),
+        "supply_pct": percent_error(trimmed, at_trim),
+        "largest_step_pct": 100 * max(steps),
+        "range_codes": min(code, CODES - 1 - code),
     }
 
 
@@ -192,14 +213,15 @@ def main():
         raise TrimError("the netlist holds no subcircuit bias")
 
     output = run_deck(trim_deck(header, netlist, vdd), folder)
-    names = [f"{prefix}_{code}" for prefix in ("itest", "ib", "cold", "hot") for code in range(CODES)]
+    names = [f"{prefix}_{code}" for prefix in PREFIXES for code in range(CODES)]
     result = figures(parse_values(output, names))
 
     print(f"trimmed at {TRIM_VDD} V and {TRIM_TEMP:g} C to code {result['code']:04b}, "
           f"V(itest)/Vref {result['ratio']:.4f}; ib_s1 read at {vdd} V")
-    print(f"error_pct = {result['error_pct']:.4f}")
-    print(f"spread_pct = {result['spread_pct']:.4f}")
-    print(f"drift_pct = {result['drift_pct']:.4f}")
+    for name in ("error_pct", "spread_pct", "drift_pct", "step_pct", "mirror_pct", "supply_pct",
+                 "largest_step_pct"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"range_codes = {result['range_codes']}")
 
 
 if __name__ == "__main__":

@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 from model import stimulus
-from model.measure import (MeasurementError, align_latency, code_centre_volts,
-                           endpoint_error_lsb, quantise, ramp_codes, read_codes, read_table,
-                           sndr_db, wake_time)
+from model.measure import (MeasurementError, align_latency, clipped_sine_error_lsb,
+                           code_centre_volts, endpoint_error_lsb, quantise, ramp_codes,
+                           read_codes, read_table, sndr_db, wake_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -227,3 +227,87 @@ def test_post_sine_without_table_fails(tmp_path):
 def test_post_ramp_without_table_fails(tmp_path):
     result = run_post("model.post_ramp", tmp_path)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Over-range sine against the clipped quantiser
+# ------------------------------------------------------------------------------
+OVER_CYCLES = 31 / 64
+OVER_AMPLITUDE = 1.0
+OVER_PHASE = 37.3
+
+
+def clipped_record(phase_deg=OVER_PHASE, amplitude=OVER_AMPLITUDE, samples=32):
+    turns = OVER_CYCLES * np.arange(samples)
+    return quantise(amplitude * np.sin(2 * np.pi * turns + math.radians(phase_deg)))
+
+
+def test_clipped_record_is_clipped():
+    codes = clipped_record()
+    assert codes.min() == 0 and codes.max() == 255
+
+
+def test_ideal_clipped_record_has_no_error():
+    for phase in (0.0, 37.3, 200.1):
+        assert clipped_sine_error_lsb(clipped_record(phase), OVER_CYCLES, OVER_AMPLITUDE, phase) == 0
+
+
+def test_phase_is_fitted_inside_its_window_only():
+    # 4 degrees late is found; an inverted record or one a period late is not
+    codes = clipped_record(OVER_PHASE + 4)
+    assert clipped_sine_error_lsb(codes, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) == 0
+    inverted = 255 - clipped_record()
+    assert clipped_sine_error_lsb(inverted, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) > 50
+    late = clipped_record(OVER_PHASE - 360 * OVER_CYCLES)
+    assert clipped_sine_error_lsb(late, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) > 50
+
+
+def deep_clipped(codes):
+    """Samples whose sine lies so far past full scale that no phase fit unclips them."""
+    turns = OVER_CYCLES * np.arange(codes.size)
+    return np.flatnonzero(np.abs(np.sin(2 * np.pi * turns + math.radians(OVER_PHASE))) > 0.95)
+
+
+def test_one_wrong_code_is_found_at_its_size():
+    codes = clipped_record().astype(float)
+    deep = deep_clipped(codes)
+    codes[deep[0]] += -5 if codes[deep[0]] == 255 else 5
+    assert clipped_sine_error_lsb(codes, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) == 5
+
+
+def test_worst_of_two_errors_in_either_order():
+    codes = clipped_record().astype(float)
+    first, second = deep_clipped(codes)[:2]
+    towards = [-1 if codes[index] == 255 else 1 for index in (first, second)]
+    low = codes.copy()
+    low[first] += 2 * towards[0]
+    low[second] += 4 * towards[1]
+    high = codes.copy()
+    high[first] += 4 * towards[0]
+    high[second] += 2 * towards[1]
+    assert clipped_sine_error_lsb(low, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) == 4
+    assert clipped_sine_error_lsb(high, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) == 4
+
+
+def test_wrapped_codes_at_the_clip_are_caught():
+    # a correction that wraps instead of clipping turns 255 into a small code
+    codes = clipped_record()
+    wrapped = np.where(codes == 255, 2, codes)
+    assert clipped_sine_error_lsb(wrapped, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) > 100
+
+
+def test_half_amplitude_record_is_far_off():
+    codes = clipped_record(amplitude=OVER_AMPLITUDE / 2)
+    assert clipped_sine_error_lsb(codes, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE) > 20
+
+
+def test_short_or_garbled_clipped_record_fails():
+    with pytest.raises(MeasurementError):
+        clipped_sine_error_lsb(clipped_record()[:5], OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE)
+    garbled = clipped_record().astype(float)
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        clipped_sine_error_lsb(garbled, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE)
+    garbled[3] = 300
+    with pytest.raises(MeasurementError):
+        clipped_sine_error_lsb(garbled, OVER_CYCLES, OVER_AMPLITUDE, OVER_PHASE)

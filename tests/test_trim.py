@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from model.trim import (CODES, TrimError, choose_code, code_bits, drift_percent, figures,
-                        parse_values, percent_error, trim_deck)
+from model.trim import (CODES, PREFIXES, TrimError, choose_code, code_bits, drift_percent,
+                        figures, parse_values, percent_error, trim_deck)
 
 CASES = Path(__file__).resolve().parent / "cases"
-NAMES = [f"{prefix}_{code}" for prefix in ("itest", "ib", "cold", "hot") for code in range(CODES)]
+NAMES = [f"{prefix}_{code}" for prefix in PREFIXES for code in range(CODES)]
 
 
 # ------------------------------------------------------------------------------
@@ -81,6 +81,7 @@ def readings():
     for code in range(CODES):
         values[f"itest_{code}"] = 0.57 + 0.032 * code
         values[f"ib_{code}"] = 19e-6 + 0.5e-6 * (code - 7)
+        values[f"ibtrim_{code}"] = 19.5e-6 + 0.5e-6 * (code - 7)
         values[f"cold_{code}"] = 16e-6
         values[f"hot_{code}"] = 22e-6
     return values
@@ -95,6 +96,29 @@ def test_figures_known_answer():
     assert result["drift_pct"] == pytest.approx(100 * 6 / 19)
 
 
+def test_figures_split_the_error_into_its_parts():
+    result = figures(readings())
+    # itest at code 7 reads 0.794 V: 0.75% low; the mirror gives 19.5 uA for 19.85 uA
+    assert result["step_pct"] == pytest.approx(-0.75)
+    assert result["mirror_pct"] == pytest.approx(100 * (19.5 / 19.85 - 1))
+    assert result["supply_pct"] == pytest.approx(100 * (19 / 19.5 - 1))
+    total = (1 + result["step_pct"] / 100) * (1 + result["mirror_pct"] / 100) * (
+        1 + result["supply_pct"] / 100)
+    assert 100 * abs(total - 1) == pytest.approx(result["error_pct"])
+    assert result["largest_step_pct"] == pytest.approx(100 * 0.032 / 0.8)
+    assert result["range_codes"] == 7
+
+
+def test_range_codes_counts_towards_the_nearer_end_in_both_directions():
+    values = readings()
+    for code in range(CODES):
+        values[f"itest_{code}"] = 0.9 + 0.032 * code
+    assert figures(values)["code"] == 0 and figures(values)["range_codes"] == 0
+    for code in range(CODES):
+        values[f"itest_{code}"] = 0.39 + 0.032 * code
+    assert figures(values)["code"] == 13 and figures(values)["range_codes"] == 2
+
+
 def test_figures_reports_magnitudes_of_errors():
     values = readings()
     values["ib_7"] = 21e-6
@@ -107,8 +131,8 @@ def test_figures_reports_magnitudes_of_errors():
 def test_parse_values_reads_a_trim_log():
     text = (CASES / "trim_log.txt").read_text()
     values = parse_values(text, NAMES)
-    assert values["itest_8"] == pytest.approx(0.800641)
-    assert values["ib_0"] == pytest.approx(1.29687e-05)
+    assert values["itest_8"] == pytest.approx(0.800242)
+    assert values["ib_0"] == pytest.approx(1.2629e-05)
     assert figures(values)["code"] == 8
 
 
@@ -130,7 +154,7 @@ def test_parse_values_fails_on_missing_or_garbled(text):
 def test_trim_deck_steps_every_code_at_each_setting():
     deck = trim_deck("header.spice", "cells.spice", 1.7)
     assert ".include header.spice" in deck and ".include cells.spice" in deck
-    assert deck.count("\nop\n") == 4 * CODES
+    assert deck.count("\nop\n") == len(PREFIXES) * CODES
     for name in NAMES:
         assert f'echo "{name} = $&reading"' in deck
     assert "option temp=27.0\nalter vsupply dc=1.8" in deck
