@@ -33,7 +33,13 @@ xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
 rclk     clk_src  clk    50
 vpd      pd       0      0
-xclock   clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
+
+* The clock generator is held for the first two periods, as after a reset,
+* so that every CMFB capacitor starts from its refresh targets. Without it
+* the output common mode was still 0.5 V high after five periods.
+vhold    hold_src 0      pwl(0 {vdd} {tclock+2*period} {vdd} {tclock+2*period+1n} 0)
+rhold    hold_src hold   50
+xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
 xbias    pd 0 0 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
 rtest    itest    0      40k
 xbdiode1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
