@@ -72,9 +72,6 @@ xflipap  flipap outp ampa ampab vdd vss tgate wn=4 wp=8
 xrefpap  dacap higha_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefnap  dacap lowa vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrefmap  dacap mida vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-cwpap    plateap vss 6f
-cwfap    flipap vss 8f
-cwdap    dacap vss 8f
 
 * set A, negative side
 xbootan  vinn bootan sela selab vdd vss bootstrap
@@ -94,9 +91,6 @@ xflipan  flipan outn ampa ampab vdd vss tgate wn=4 wp=8
 xrefpan  dacan lowa_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefnan  dacan higha vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrefman  dacan mida vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-cwpan    platean vss 6f
-cwfan    flipan vss 8f
-cwdan    dacan vss 8f
 
 * set B, positive side
 xbootbp  vinp bootbp selb selbb vdd vss bootstrap
@@ -116,9 +110,6 @@ xflipbp  flipbp outp ampb ampbb vdd vss tgate wn=4 wp=8
 xrefpbp  dacbp highb_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefnbp  dacbp lowb vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrefmbp  dacbp midb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-cwpbp    platebp vss 6f
-cwfbp    flipbp vss 8f
-cwdbp    dacbp vss 8f
 
 * set B, negative side
 xbootbn  vinn bootbn selb selbb vdd vss bootstrap
@@ -138,15 +129,4 @@ xflipbn  flipbn outn ampb ampbb vdd vss tgate wn=4 wp=8
 xrefpbn  dacbn lowb_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrefnbn  dacbn highb vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrefmbn  dacbn midb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-cwpbn    platebn vss 6f
-cwfbn    flipbn vss 8f
-cwdbn    dacbn vss 8f
-
-* estimated wire loads
-cwtopp   topp  vss 10f
-cwtopn   topn  vss 10f
-cwsump   sump  vss 8f
-cwsumn   sumn  vss 8f
-cwoutp   outp  vss 10f
-cwoutn   outn  vss 10f
 .ends capshare
