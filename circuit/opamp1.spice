@@ -64,14 +64,6 @@ xrzn  zn  firstp vss sky130_fd_pr__res_high_po w=1 l=2
 * reset: both stages' outputs shorted
 xrs1  firstp rst firstn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrs2  outp   rst outn   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* estimated wire loads
-cwfp  foldp  vss 2f
-cwfn  foldn  vss 2f
-cwsp  firstp vss 2f
-cwsn  firstn vss 2f
-cwop  outp   vss 5f
-cwon  outn   vss 5f
 .ends opamp1_core
 
 * ------------------------------------------------------------------------------
@@ -108,7 +100,4 @@ xrcn  rcn  ampb vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.
 xpop  outp pdx  vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpon  outn pdx  vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpc   cmc  pdx  vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* estimated wire load
-cwcmc cmc  vss 2f
 .ends opamp1_cmfb
