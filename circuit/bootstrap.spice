@@ -25,6 +25,4 @@ xtrack bottom gate vin vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.5
 xdriveup drive on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xdrivedn drive on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
-* estimated wire load
-cwire gate vss 3f
 .ends bootstrap
