@@ -7,7 +7,8 @@ frontend_settling: drawn front end alone, full-scale residue step with the DAC s
 * DAC code come from settling_drive, so the last amplify steps the residue to
 * -0.8 V differential with the DAC at dn, after an amplify at +0.8 V with the
 * DAC at dp. The error is the output at the end of that amplify less the
-* output of the same run with a ten times slower clock.
+* output of the same run with a ten times slower clock. The output is read
+* 1 ns before p2 falls, where stage 2 samples it on the early edge of p2.
 .include bench/settling_drive.spice
 
 .param period  = 100n
@@ -95,8 +96,9 @@ if tend < 0
   echo "frontend_settling: no end of amplify found"
   quit 1
 end
+let tread = tend - 1n
 let vfast = 0
-meas tran vfast find vout at=$&tend
+meas tran vfast find vout at=$&tread
 if vfast > -0.7
   echo "frontend_settling: the last amplify did not reach the negative full scale"
   quit 1
@@ -115,8 +117,9 @@ if tend < 0
   echo "frontend_settling: no end of amplify found in the slow run"
   quit 1
 end
+let tread = tend - 1n
 let vslow = 0
-meas tran vslow find vout at=$&tend
+meas tran vslow find vout at=$&tread
 if vslow > -0.7
   echo "frontend_settling: the slow run did not reach the negative full scale"
   quit 1

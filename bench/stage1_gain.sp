@@ -5,14 +5,15 @@ stage1_gain: stage-1 closed-loop gain of each sampling set
 * The input holds +-200 mV differential for two periods each, so that each
 * set samples both signs in turn and amplifies them to +-400 mV with the DAC
 * at the middle code. The gain of a set is the change of its two outputs over
-* the change of its two inputs, at the end of amplify. Set A is the set that
-* samples while pp is low.
+* the change of its two inputs, read where stage 2 samples them, as p2e
+* falls through 80% of vdd and the stage-2 top-plate switches still conduct. Set A is the set that samples while pp is low.
 .include circuit/stage.spice
 .include circuit/subadc.spice
 
 .param period  = 100n
 .param tclock  = 5n
 .param level   = 0.1
+.csparam vread = {0.8*vdd}
 .csparam vmid  = {vdd/2}
 .csparam swing = {4*level}
 
@@ -74,7 +75,7 @@ xbdiode5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=
 xbdiode6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .control
-save out1p out1n p2 pp
+save out1p out1n p2e pp
 
 * Samples 12 to 15 (+, +, -, -) are amplified in periods 13 to 16.
 tran 0.05n 1.755u 0 0.2n
@@ -84,7 +85,7 @@ let k = 0
 while k < 4
   let tcross = -1
   let from = 5n + (13 + k)*100n + 50n
-  meas tran tcross when v(p2)=$&vmid fall=1 from=$&from
+  meas tran tcross when v(p2e)=$&vread fall=1 from=$&from
   if tcross < 0
     echo "stage1_gain: no end of amplify for sample $&k"
     quit 1
@@ -99,7 +100,7 @@ end
 let tsample12 = 5n + 12*100n + 60n
 let pp12 = -1
 meas tran pp12 find v(pp) at=$&tsample12
-if pp12 < 0
+if pp12 < -0.5
   echo "stage1_gain: pp was not read"
   quit 1
 end

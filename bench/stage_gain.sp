@@ -6,15 +6,16 @@ stage_gain: closed-loop gain error of stages 2 to 6 at the -1 dBFS residue swing
 * the output is twice the sampled input. The input steps every period through
 * +-25 mV and +-225 mV differential, which drives the output to +-50 mV and
 * +-450 mV, the residue swing of a -1 dBFS input with twice the comparator
-* offset. The gain error is taken at the end of amplify, at speed and in the
-* same run with a ten times slower clock, which leaves the static part alone.
+* offset. The gain error is taken where the next stage samples the output, as
+* p1e falls through 80% of vdd, at speed and in the same run with a ten times
+* slower clock, which leaves the static part alone.
 * Each error is the magnitude of 1 - gain / 2; the gains are printed too.
 .include circuit/stage.spice
 .include circuit/subadc.spice
 
 .param period = 100n
 .param tclock = 5n
-.csparam vmid = {vdd/2}
+.csparam vread = {0.8*vdd}
 
 * ------------------------------------------------------------------------------
 * Supply, references, clock and bias
@@ -87,7 +88,7 @@ xloadp   outp     0      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 xloadn   outn     0      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 
 .control
-save outp outn p1
+save outp outn p1e
 
 * The output at the end of each amplify of the second round: periods 5 to
 * 8 amplify the levels of periods 4 to 7.
@@ -99,7 +100,7 @@ let k = 0
 while k < 4
   let tcross = -1
   let from = 5n + (5 + k)*100n
-  meas tran tcross when v(p1)=$&vmid fall=1 from=$&from
+  meas tran tcross when v(p1e)=$&vread fall=1 from=$&from
   if tcross < 0
     echo "stage_gain: no end of amplify in period $&k of the fast run"
     quit 1
@@ -128,7 +129,7 @@ let k = 0
 while k < 4
   let tcross = -1
   let from = 5n + (5 + k)*1u
-  meas tran tcross when v(p1)=$&vmid fall=1 from=$&from
+  meas tran tcross when v(p1e)=$&vread fall=1 from=$&from
   if tcross < 0
     echo "stage_gain: no end of amplify in period $&k of the slow run"
     quit 1
