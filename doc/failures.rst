@@ -100,3 +100,76 @@ reversal" errors of the Icarus shim. The logic's output delay in d_cosim was
 100 ps, shorter than an analog step, so a code change truncated the step it
 fell in, and when ngspice then rejected that step Icarus had to step back. The
 output delay is now 2 ns, the step limit of the converter runs.
+
+11. Sub-ADC decode with both comparator outputs low
+---------------------------------------------------
+
+The initial solution of ``adc_sine`` showed Vrefp 40 mV low and Vrefn 61 mV
+high behind their 50 ohm sources, and at ss_cold the reset held Vref at
+0.728 V with 0.67 mA between the references. Both comparator outputs start
+low, and the decode read ``dp`` from ``chb``, ``dn`` from ``cl`` and ``dz``
+from both, so all three were high, and with p1 high in reset the DAC switches
+of stages 2, 4 and 6 joined vrefp, vrefn and vcm. The decode now reads ``chb``
+and ``clb`` alone (``dp = !chb``, ``dz = chb & !clb``, ``dn = chb & clb``), so
+exactly one of the three is high for any pair of outputs. ``adc_ramp`` prints
+the reference current in power-down as ``pd_reference_ua``.
+
+12. Settling bench that never switched the DAC
+----------------------------------------------
+
+``stage1_settling`` held the DAC at the middle code, so the vrefp and vrefn
+switches and the references were in none of its figures, while a full-scale
+residue step is made by the DAC. The input now alternates between the
+full-scale ends and the DAC code follows it from ``dp`` to ``dn`` (the shared
+drive ``bench/settling_drive.spice``), and ``frontend_settling`` uses the same
+drive.
+
+13. Trim error of 4.8% from supply and mirror terms
+---------------------------------------------------
+
+``trim`` gave 4.4% to 4.8% as its worst of 72 runs. Split into its parts
+(``step_pct``, ``mirror_pct``, ``supply_pct``), the supply term was 1.3% to
+1.5% for a 0.1 V step and the mirror mismatch between itest and ib_s1 1.05%
+sigma. The supply reached the current through the drain of ``xm2``, whose
+weak-inversion threshold moved the resistor voltage by 0.85% a 0.1 V step, and
+through the wide-swing nfet mirror, whose cascode gate left ``sm`` and ``om``
+at 55 mV, in triode. The core now has cascodes on ``xm2`` and ``xm3``, the DAC
+units have cascodes, the mirror's cascode gate comes from a longer diode (0.2 V
+on ``sm``), and the output units are 32/4 instead of 16/2. The worst is now
+2.93% at ff_hot with 4 codes of range to spare, and bias start-up is 0.37 us
+to 0.65 us.
+
+14. Stage benches without the CMFB preset
+-----------------------------------------
+
+The first ``stage1_gain`` run read a stage-1 gain of 2.07 on both sets. Its
+clock generator never saw a power-down, so the CMFB capacitors started from
+the operating point and the output common mode was still 0.5 V high after
+five periods. The gain and settling benches now hold the clock generator for
+the first two periods, as a reset does.
+
+15. Outputs read on the switching edge
+--------------------------------------
+
+With the preset in place the stage-1 gain still read 2.065 when taken as p2
+crossed mid-rail. The amplify switches are already opening there and move the
+output by about 14 mV. The gain benches now read the output as the early phase
+that the next stage samples on falls through 80% of vdd, and
+``frontend_settling`` reads 1 ns before p2 falls. The stage-1 gains are then
+2.008 and 2.016 at tt on the extracted front end.
+
+16. Drawn front end
+-------------------
+
+The first extraction of capshare gave 1.85 mV at ss_cold in
+``stage1_settling`` against 1.04 mV on the schematic: the summing-side tracks
+ran far from the switches (66 fF on each plate node) and vin ran beside outp.
+Moving the plate, sum and top tracks beside the switch row and vin away from
+the outputs brought it to 1.22 mV. In opamp1, a bias diode drawn as four
+2.5 um fingers beside 11 um folding-source fingers shifted the folding current
+and cost 10 degrees of phase margin; it is one 10 um finger in the middle of
+the folding-source array. The remaining first-run faults were found by LVS and
+DRC and mended in the scripts: gate stubs that shorted switch strips, a missing
+via on the amp line, bootstrap bodies without a pin to their ``top`` net,
+via2 and metal5 spacing on the wide trunks, and Tcl integer division in a
+placement expression.
