@@ -2,12 +2,19 @@ opamp1 loop gain and margins in the stage-1 amplify network
 * ==============================================================================
 * opamp1_loop.sp  stage-1 opamp loop gain and margins
 * ==============================================================================
-* Two copies of the amplify network are simulated side by side. Copy a holds
-* opamp1 whole and has its differential loop broken between each output and
-* its feedback capacitor. Copy b builds the same opamp from its core and CMFB
-* subcircuits and has its common-mode loop broken at the control node cmc.
-* Both loops use Middlebrook's voltage and current injection, so the loading
-* across each break is exact.
+* Two copies of the amplify network are simulated side by side, both on
+* opamp1_split. This is the opamp1 netlist under test with cmc cut in two,
+* cmc_load on the pfet load gates and cmc_sense on the CMFB side, and with
+* vbp brought out. Copy a joins the two halves of cmc and has its
+* differential loop broken between each output and its feedback capacitor.
+* Copy b has its common-mode loop broken between the halves. Both loops use
+* Middlebrook's voltage and current injection, so the loading across each
+* break is exact.
+*
+* opamp1_split is written for each run by model.loop_netlist, which also
+* adds the includes, so this deck runs only through that script. The script
+* finds cmc and vbp by their connections, because a layout that fails LVS is
+* extracted without the inner net names of the schematic.
 *
 * Neither the summing nodes nor cmc have a DC path in amplify. Huge inductors
 * put the summing nodes at vcm plus or minus half the differential output,
@@ -40,7 +47,7 @@ ibb   vdd   ibb 20u
 * Copy a: differential loop
 * ------------------------------------------------------------------------------
 * rst low, amp high, pdx low
-xa    inpa inna outpa outna vcm iba 0 vdd vdd 0 0 vdd vdd 0 opamp1
+xa    inpa inna outpa outna vcm iba 0 vdd vdd 0 0 vdd vdd 0 cma cma vbpa opamp1_split
 
 * loop break between output (y) and feedback capacitor (x)
 vzpa  outpa fbpa dc 0 ac 1
@@ -61,8 +68,8 @@ bfpa  dcpa 0 v = v(vcm) + (v(outpa) - v(outna))/2
 bfna  dcna 0 v = v(vcm) - (v(outpa) - v(outna))/2
 lfpa  dcpa inna 1e12
 lfna  dcna inpa 1e12
-bcma  cmsa 0 v = (v(outpa) + v(outna))/2 - v(vcm) + v(xa.vbp)
-lcma  cmsa xa.cmc 1e12
+bcma  cmsa 0 v = (v(outpa) + v(outna))/2 - v(vcm) + v(vbpa)
+lcma  cmsa cma 1e12
 
 * stage-2 sampling halves and sub-ADC comparators in track
 xtpa  outpa smpa vdd 0 vdd 0 tgate wn=4 wp=8
@@ -77,8 +84,7 @@ cwna  outna 0 10f
 * ------------------------------------------------------------------------------
 * Copy b: common-mode loop
 * ------------------------------------------------------------------------------
-xcb   inpb innb outpb outnb ibb cmx vbpb 0 vdd 0 opamp1_core
-xfb   outpb outnb vcm cmy vbpb vdd 0 0 vdd 0 opamp1_cmfb
+xb    inpb innb outpb outnb vcm ibb 0 vdd vdd 0 0 vdd vdd 0 cmx cmy vbpb opamp1_split
 
 * loop break between the CMFB network (y) and the load gates (x)
 vzcb  cmy cmx dc 0 ac 1
@@ -105,6 +111,14 @@ xkhb  outpb outnb vrefp vrefn vcm vdd 0 khb1 khb2 vdd 0 comparator ratio=0.25
 xklb  outpb outnb vrefn vrefp vcm vdd 0 klb1 klb2 vdd 0 comparator ratio=0.25
 cwpb  outpb 0 10f
 cwnb  outnb 0 10f
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+* 1 Tohm from every node to ground gives a floating plate of a faulty layout
+* an operating point. Without it ngspice falls back to a transient operating
+* point, which leaves the 1e12 H paths unsettled and the outputs at a rail.
+.options rshunt=1e12
 
 .control
 set num_threads=1
@@ -145,6 +159,9 @@ let adb  = db((ac1.v(outpa) - ac1.v(outna)) / (ac1.v(inpa) - ac1.v(inna)))
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* cph unwraps from 10 Hz, where the common-mode phase is set by teraohm
+* impedances and can start a whole turn away (453.7 deg at ff_hot on the
+* schematic), so each margin is folded into -180 to 180.
 let fdm = -1
 let fcm = -1
 let pdm = -1e9
@@ -161,8 +178,8 @@ if fcm > 0
 end
 if fdm > 0 and fcm > 0 and pdm > -1e8 and pcm > -1e8 and a0 > -1e8
   let dc_gain_db = a0
-  let phase_margin_deg = 180 + pdm
-  let cm_phase_margin_deg = 180 + pcm
+  let phase_margin_deg = 180 + pdm - 360*ceil(pdm/360)
+  let cm_phase_margin_deg = 180 + pcm - 360*ceil(pcm/360)
   echo "dc_gain_db = $&dc_gain_db"
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
