@@ -173,3 +173,19 @@ DRC and mended in the scripts: gate stubs that shorted switch strips, a missing
 via on the amp line, bootstrap bodies without a pin to their ``top`` net,
 via2 and metal5 spacing on the wide trunks, and Tcl integer division in a
 placement expression.
+
+17. Loop bench on the flat extraction
+-------------------------------------
+
+With opamp1 simulated from its layout, ``opamp1_loop`` stopped on "unknown
+subckt opamp1_core", because its common-mode copy built the opamp from its
+core and CMFB subcircuits and the extraction is flat. The bench is now a
+command bench (``model/loop_netlist.py``) that copies opamp1 from the netlist
+under test with ``cmc`` split into the load gates and the CMFB side, found by
+connection rather than by name, and fails plainly where the netlist is not the
+one it expects. Two faults of the first version were found with the planted
+Miller cut: a floating capacitor plate made the operating point singular, and
+ngspice fell back to a transient one with the outputs at 18 mV, so the run now
+sets ``rshunt`` and rejects a transient operating point. An unwrapped phase
+also read a margin a whole turn high (453.7 degrees), so each margin is folded
+into -180 to 180 degrees.
