@@ -12,8 +12,11 @@ bias start-up from discharged nodes and from power-down
 * Supply and controls
 * ------------------------------------------------------------------------------
 .param trelease = 1u
+* Each copy has its own supply, so that the release of copy b does not move
+* copy a through a shared source resistance.
 vsup  vsup  0 pwl(0 0 10n {vdd})
-rsup  vsup  vdd 1
+rsupa vsup  vdda 1
+rsupb vsup  vddb 1
 
 vpda  pdas  0 0
 vpdb  pdbs  0 pwl(0 0 10n {vdd} {trelease} {vdd} {trelease+1n} 0)
@@ -21,16 +24,17 @@ rpda  pdas  pda 50
 rpdb  pdbs  pdb 50
 
 * trim code 1000
-rt3   vdd   trim3 50
-rt2   0     trim2 50
-rt1   0     trim1 50
-rt0   0     trim0 50
+* trim pins of each copy apart, for the same reason
+rta3  vsup  ta3 50
+rta2  0     ta2 50
+rta1  0     ta1 50
+rta0  0     ta0 50
+rtb3  vsup  tb3 50
+rtb2  0     tb2 50
+rtb1  0     tb1 50
+rtb0  0     tb0 50
 
-* ------------------------------------------------------------------------------
-* Copies under test with their loads
-* ------------------------------------------------------------------------------
-* ib_s1 into the opamp1 input diode, the other outputs into opamp2 diodes
-xa    pda trim0 trim1 trim2 trim3 a1 a2 a3 a4 a5 a6 atest vdd 0 bias
+xa    pda ta0 ta1 ta2 ta3 a1 a2 a3 a4 a5 a6 atest vdda 0 bias
 vsa   a1  a1d 0
 xa1   a1d a1d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xa2   a2  a2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -40,7 +44,7 @@ xa5   a5  a5  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.5
 xa6   a6  a6  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 rat   atest 0 40k
 
-xb    pdb trim0 trim1 trim2 trim3 b1 b2 b3 b4 b5 b6 btest vdd 0 bias
+xb    pdb tb0 tb1 tb2 tb3 b1 b2 b3 b4 b5 b6 btest vddb 0 bias
 vsb   b1  b1d 0
 xb1   b1d b1d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xb2   b2  b2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -64,11 +68,29 @@ let ta = -1
 let tb = -1
 meas tran ifa avg vsa#branch from=2.8u to=3u
 meas tran ifb avg vsb#branch from=2.8u to=3u
+* Each current is averaged over 10 ns windows, and a copy has settled at the
+* end of the last window more than 1% off. Taken point by point, a single
+* time point at a breakpoint, 2% off at ff and -40 C with high resistors,
+* read as the settling instant.
 if ifa > 5u and ifa < 60u and ifb > 5u and ifb < 60u
-  let erra = abs(vsa#branch/ifa - 1)
-  let errb = abs(vsb#branch/ifb - 1)
-  meas tran ta when erra=0.01 cross=last
-  meas tran tb when errb=0.01 cross=last
+  let ta = 0
+  let tb = 0
+  let k = 0
+  while k < 280
+    let wfrom = k*10n
+    let wto = (k + 1)*10n
+    let wa = 0
+    let wb = 0
+    meas tran wa avg vsa#branch from=$&wfrom to=$&wto
+    meas tran wb avg vsb#branch from=$&wfrom to=$&wto
+    if abs(wa/ifa - 1) > 0.01
+      let ta = wto
+    end
+    if abs(wb/ifb - 1) > 0.01
+      let tb = wto
+    end
+    let k = k + 1
+  end
 end
 let rel = -1
 meas tran rel when v(pdb)=0.9 fall=1

@@ -189,3 +189,14 @@ ngspice fell back to a transient one with the outputs at 18 mV, so the run now
 sets ``rshunt`` and rejects a transient operating point. An unwrapped phase
 also read a margin a whole turn high (453.7 degrees), so each margin is folded
 into -180 to 180 degrees.
+
+18. Bias start-up read on a single time point
+---------------------------------------------
+
+At the crossing ff, 1.9 V, -40 C with high resistors ``bias_startup`` read
+1.0 us against its 1 us row, though the current had settled by 0.55 us. Single
+time points at breakpoints (the release of the second copy at 1 us, and one at
+0.7 us) read 2% off, and the measure took the last crossing of 1%. The two
+copies now have their own supply and trim resistors, and each current is
+averaged over 10 ns windows, so a copy has settled at the end of the last
+window more than 1% off. The crossing now reads 0.53 us.
