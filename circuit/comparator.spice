@@ -1,11 +1,11 @@
 * ==============================================================================
-* comparator.spice  charge-distribution StrongARM comparator with hold
+* comparator.spice  charge-distribution StrongARM comparator, static hold
 * ==============================================================================
 * The threshold on V(inp) - V(inn) is ratio * (V(refp) - V(refn)). In track
 * the top plates sit at vcm, the input capacitors follow the input and the
 * reference capacitors hold refn on the xp side and refp on the xn side. When
 * track falls each pair of bottom plates is shorted, so only differences reach
-* the latch and its input common mode stays at vcm.
+* the latch.
 *
 * The input capacitor is four square units. The reference capacitor is shaped
 * so that its edge-to-area ratio follows the units, which holds the ratio over
@@ -49,17 +49,23 @@ xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={crw} l={crl}
 xsbot bip  track bin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsref brp  track brn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* top plates at vcm while tracking
-xstp  xp   track vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xstn  xn   track vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Top plates at vcm while tracking. The plate whose bottom plate steps up at
+* the start of track is lifted above vcm and is pulled back with only 0.8 V of
+* gate drive at ss_cold. At 0.42 um it stayed up to 0.3 V high through the
+* whole track phase, so the previous input decided the next. At 2 um it
+* settles within 0.1 mV.
+xstp  xp   track vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xstn  xn   track vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
-* input pair sized for offset: 3 um x 0.3 um
+* Low-threshold input pair, 3 um x 0.3 um for offset. Its gates fall to about
+* 0.7 V with the tail, where a standard pair added 7 ns to a 3 mV decision at
+* ss_cold.
 xtail tail latch vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm1   ap   xp    tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm2   an   xn    tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm1   ap   xp    tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm2   an   xn    tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * regeneration
 xm3   op   on    ap   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -67,22 +73,27 @@ xm4   on   op    an   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xm5   op   on    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm6   on   op    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Only op and on are precharged. At the end of a decision ap and an are both
-* pulled to the tail, so they start every reset from the same level.
+* precharge
 xr1   op   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 xr2   on   latch vdd  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+
+* ap and an are equalized in reset. Charged through m3 and m4 alone they
+* ended up to 40 mV apart, set by the decision before.
+xeq   ap   latch an   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
-* The pfet on the falling side of the latch sets its output, and the other
-* output is pulled down by a weak nfet that the set output turns on. The set
-* output is then held by its off pfet, whose leakage is larger than that of
-* the long nfet below it, until the next decision.
-xsetp outp on   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xsetn outn op   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xholp outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xholn outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Cross-coupled pair with a set pfet on each output. The set pfet on the
+* falling side of the latch overpowers the hold nfet of its output (1.18 V
+* against an inverter threshold of 0.75 V at ss_cold), and the pair then holds
+* both outputs statically through the reset.
+xsetp outp on   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+xsetn outn op   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+xkeep outp outn vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xkeen outn outp vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholp outp outn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholn outn outp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * estimated wire loads
 cwxp   xp   vss 1f
