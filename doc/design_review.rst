@@ -131,3 +131,87 @@ netlists of this project.
        the bias block and held by the chip; the logic holds no trim code.
      - ``adc_sine`` and ``adc_ramp`` drive the pins of the top level
        ``alecs`` and release pd and reset with the code held
+
+3. Failures found in the converter as first landed
+--------------------------------------------------
+
+The converter as first landed was read netlist by netlist, and its own benches
+were run outside the project at corners where it had not been judged. The
+cases below were found that way. Each is listed with its failing case, the fix
+taken and the test or run that covers it; doc/failures.rst has a note on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - adc_sine at ss_cold gave 22.4 dB: a comparator's top plate stayed up
+       to 0.3 V above vcm through track, so the previous input decided the
+       next, and four pairs of samples stuck at codes 64 and 191.
+     - serious
+     - Top-plate switches 2 um wide, latch inner nodes equalized in reset,
+       low-threshold input pair, static hold.
+     - ``comparator_flip`` at every corner (``comparator_decisions``);
+       ``adc_sine`` at every corner (``sine_sndr_corners``)
+   * - R2
+     - At ss_cold 38 of 64 codes were 2 to 4 LSB off the ideal quantiser at
+       the nominal instants.
+     - minor
+     - None needed: with the sampling instant fitted (0.7 ns earlier at
+       ss_cold) every code is within 1 LSB, so the error is the instant,
+       not the residue.
+     - ``adc_overrange`` at tt and ss_cold, whose measure fits the phase
+       within 10 degrees
+   * - R3
+     - The settling bench held the DAC at the middle code, so neither the
+       reference switches nor the references were in its figure.
+     - serious
+     - The input alternates between the full-scale ends and the DAC follows
+       it from dp to dn.
+     - ``stage1_settling``, ``frontend_settling``
+   * - R4
+     - No row converted a fast input at any corner but tt.
+     - serious
+     - A row of the project's own: adc_sine at least 46 dB at every corner.
+     - ``sine_sndr_corners``
+   * - R5
+     - Every converter run took 27 to 34 CPU minutes on the Sparse solver.
+     - serious
+     - KLU, which gives the same 64 codes.
+     - CPU table of the README
+   * - R6
+     - comparator_threshold, clockgen_check and logic_cosim_check printed
+       figures that no row judged, so the sign-off skipped them.
+     - minor
+     - Rows of the project's own on their figures, at every corner.
+     - ``threshold_*``, ``clock_phases``, ``logic_cosim``
+   * - R7
+     - ramp_linearity stood at exactly 1 LSB at ss_cold.
+     - minor
+     - Reran with the mended comparator and the drawn front end.
+     - ``adc_ramp`` at ss_cold
+   * - R8
+     - bias_trim reached 4.8% of its 5%: the supply moved ib_s1 by 1.3% to
+       1.5% a 0.1 V step, and itest and ib_s1 mismatched by 1% sigma.
+     - serious
+     - Cascodes in the core and on the DAC units, the nfet mirror out of
+       triode, 32/4 output units.
+     - ``trim`` (``bias_trim``, ``trim_range``)
+   * - R9
+     - With both comparator outputs low, dp, dz and dn were all high, so in
+       reset the DAC switches joined the three references.
+     - serious
+     - One-hot decode from chb and clb alone.
+     - ``adc_ramp`` (``pd_reference_ua``); ``comparator_flip``
+   * - R10
+     - opamp2's gain at its output extremes was below its budget, and the
+       comparator's offset was estimated from 12 samples only.
+     - minor
+     - Measured for the model: stage gain error at the residue swing, offset
+       sigma from 30 fixed-seed samples.
+     - ``stage_gain`` (``stage_gain_error``, printed); ``make mismatch``

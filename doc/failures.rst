@@ -200,3 +200,21 @@ time points at breakpoints (the release of the second copy at 1 us, and one at
 copies now have their own supply and trim resistors, and each current is
 averaged over 10 ns windows, so a copy has settled at the end of the last
 window more than 1% off. The crossing now reads 0.53 us.
+
+19. Comparator decision set by the one before
+---------------------------------------------
+
+``adc_sine`` at ss_cold gave 22.4 dB with samples stuck at codes 64 and 191,
+and the new ``comparator_flip`` bench, in which every decision follows a
+full-scale decision of the other sign, gave 15 wrong decisions of 100 at
+ss_cold (3 at tt, 2 at ff_hot). The top plate whose bottom plate steps up at
+the start of track was pulled back to vcm by a 0.42 um low-threshold nfet with
+0.8 V of gate drive, and was still 0.29 V high at the sampling edge, so the
+sample carried the previous input. The switches are now 2 um and settle
+within 0.03 mV. The 3 mV errors at tt came from the latch's inner nodes,
+which started each decision up to 38 mV apart because only m3 and m4 charged
+them; a pfet now equalizes them in reset. A 3 mV decision then took 11.2 ns
+at ss_cold, which the low-threshold input pair and a static cross-coupled hold
+with 1 um set pfets brought to 3.1 ns. High-threshold set pfets were tried and
+reverted: at ss_cold they could not overpower the hold nfets. The comparator
+has 30 transistors instead of 27, and the converter 1,259.
