@@ -39,6 +39,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 $(dir $@)$*.log; echo "no $@ written"; exit 1; }
 
+# PNG views of the drawn blocks for doc/, with the klayout module of PYTHON_EXE
+PYTHON_EXE ?= python3
+
+.PHONY: views
+
+views: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png; done
+
 # ------------------------------------------------------------------------------
 # Converter run and tests
 # ------------------------------------------------------------------------------
