@@ -60,7 +60,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-sine: setup logic
+sine: setup logic layout
 	signoff sim signoff/alecs.toml adc_sine --corner tt
 
 unit: setup

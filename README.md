@@ -13,8 +13,8 @@ the raw decisions are retimed and corrected in SystemVerilog.
     make test     # unit tests, then the sign-off of every configuration (the command CI runs)
 ```
 
-Both commands need the tools listed in section 4. `make sine` installs the Python packages of
-`requirements.txt` and runs `signoff sim signoff/alecs.toml adc_sine --corner tt`.
+Both commands need the tools listed in section 4. `make sine` draws the front end, installs the Python
+packages of `requirements.txt` and runs `signoff sim signoff/alecs.toml adc_sine --corner tt`.
 
 ## 1. Block diagram
 
@@ -57,47 +57,88 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads; no
-block is drawn yet), from a `signoff sim` run of the bench named, or from the CI run of `signoff run` for the corners of
-adc_ramp, at the corner given. The noise figure is an
-estimate from .noise of each amplify network plus kT/C.
+Every figure below names the bench and corner that made it. Unless the table says otherwise it comes from the
+CI run of `signoff run` on a clean clone, with capshare and opamp1 simulated from their extracted layouts
+(Magic, capacitance only) and every other block from its schematic, with junction areas and estimated wire
+loads. The noise figure is an estimate from .noise of each amplify network plus kT/C, on the schematic.
 
 | Row | Figure | Limit | Bench, corner |
 |---|---|---|---|
-| sine_sndr | 49.38 dB | at least 47 dB | adc_sine, tt |
-| power | 2.77 mW | at most 14 mW | adc_sine, tt |
-| wake | 0.66 us to 0.86 us | at most 2 us | adc_ramp, all four corners |
-| ramp_linearity | 0 LSB to 1 LSB (1 LSB at ss_cold) | at most 1 LSB | adc_ramp, all four corners |
-| pd_current | 16.6 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
-| opamp1_gain | 63.8 dB to 65.9 dB | at least 60 dB | opamp1_loop, all four corners |
-| opamp1_stability | 79.1 deg to 89.7 deg | at least 60 deg | opamp1_loop, all four corners |
-| opamp2_stability | 87.8 deg to 99.9 deg | at least 60 deg | opamp2_loop, all four corners |
-| settling | 1.04 mV, 0.37 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
-| noise | 0.35 mV to 0.36 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C |
-| bias_startup | 0.37 us | at most 1 us | bias_startup, tt, ss_cold, ss_hot, ff_hot |
-| bias_trim | 4.4% to 4.8% worst of 24 runs | at most 5% | trim, tt, ss_hot, ff_hot |
+| sine_sndr | 48.50 dB | at least 47 dB | adc_sine, tt |
+| sine_sndr_corners (own) | 48.08 dB to 49.03 dB | at least 46 dB | adc_sine, all four corners |
+| overrange (own) | 1 LSB | at most 1 LSB | adc_overrange, tt and ss_cold |
+| power | 2.91 mW | at most 14 mW | adc_sine, tt |
+| wake | 1.26 us to 1.46 us | at most 2 us | adc_ramp, all four corners |
+| ramp_linearity | 0 LSB | at most 1 LSB | adc_ramp, all four corners |
+| pd_current | 26.2 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
+| opamp1_gain | 62.77 dB to 64.01 dB | at least 60 dB | opamp1_loop, all four corners |
+| opamp1_stability | 77.5 deg to 88.7 deg | at least 60 deg | opamp1_loop, all four corners |
+| opamp1_cm_stability | 90.0 deg to 94.7 deg | at least 45 deg | opamp1_loop, all four corners |
+| opamp2_stability | 87.8 deg to 102.9 deg | at least 60 deg | opamp2_loop, all four corners |
+| settling | 1.66 mV, 1.52 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
+| frontend_settling | 0.007 mV, 0.19 mV | at most 2 mV | frontend_settling, ss_cold and ss_hot (front end alone) |
+| noise | 0.35 mV to 0.36 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C (schematic estimate) |
+| bias_startup | 0.37 us to 0.64 us | at most 1 us | bias_startup, all four corners (schematic) |
+| bias_trim | 2.93% worst of 72 runs | at most 5% | trim, tt, ss_hot, ff_hot (schematic) |
+| trim_range (own) | 4 codes or more | at least 2 codes | trim, tt, ss_hot, ff_hot (schematic) |
+| comparator_decisions (own) | 0 | 0 | comparator_flip, all four corners (schematic) |
+| stage_gain_error (own) | 0.23% to 0.58%, missed | at most 0.3% (printed) | stage_gain, all four corners (schematic) |
 
-The ideal 8-bit quantiser gives 48.99 dB on the same 64-sample record. The model rows, the logic bench and
-flow, and the drawn front end are not built yet and stand in `signoff/pending`.
+The comparator thresholds (own rows, within 5 mV of nominal) lie within 2.1 mV at every corner, and the clock
+and logic checks report no failure. The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record. The
+sampling instant moves with the corner (0.7 ns earlier at ss_cold than at tt), so codes are compared with the
+ideal quantiser at a fitted phase: `adc_overrange` fits it within 10 degrees of the stimulus phase.
 
-The whole-converter runs were timed with one ngspice thread, two runs sharing the 8-core machine. Both are
-over the plan's budget of 15 CPU minutes a run, which stands in `signoff/pending`.
+The drawn front end is signed off on its own by `signoff/frontend.toml` (SIGNOFF PASS in CI): zero DRC errors
+in the kit's KLayout deck and Magic's rules, an LVS match, and the planted layout fault caught by LVS. The table
+below gives its layout figures from that run.
 
-| Run | Transistors | Simulated time | CPU minutes |
+| Block | Area | Extracted wiring |
+|---|---|---|
+| capshare | 161.5 um x 143.0 um, 23,086 um^2 | 2,030 fF |
+| opamp1 | 49.4 um x 64.1 um, 3,168 um^2 | 528 fF |
+
+The stage-1 gain of each set was taken by `stage1_gain` at tt (DAC at the middle code, +-200 mV in, read where
+stage 2 samples). The parasitics across the sampling capacitors move the two sets apart by 0.3%.
+
+| Netlist | Set A | Set B | A against B |
 |---|---|---|---|
-| adc_sine, tt | 1,214 | 7.8 us | 33.6 |
-| adc_ramp, tt | 1,214 | 6.9 us | 26.5 |
+| schematic | 2.0104 | 2.0130 | -0.13% |
+| extracted front end | 2.0056 | 2.0140 | -0.42% |
 
-A whole CI run on a clean clone (`.ci/run`) took 42 minutes of wall time on the 8-core machine, most of it
-the five whole-converter runs in parallel.
+The whole-converter runs were timed with one ngspice thread each, at tt, several runs sharing the 8-core
+machine. KLU gives the same 64 codes as Sparse 1.3 on adc_sine at tt (49.383 dB in both, on the schematic
+front end), so the converter runs use it; it is kept out of .noise.
+
+| Run | Solver, front end | Transistors | Simulated time | CPU minutes |
+|---|---|---|---|---|
+| adc_sine, tt | Sparse 1.3, schematic | 1,214 | 7.8 us | 33.6 |
+| adc_ramp, tt | Sparse 1.3, schematic | 1,214 | 6.9 us | 26.5 |
+| adc_sine, tt | KLU, extracted | 1,259 | 7.8 us | CPU_SINE |
+| adc_ramp, tt | KLU, extracted | 1,259 | 6.9 us | CPU_RAMP |
+| adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | CPU_OVER |
+
+The converter holds 1,259 transistors against the plan's 1,200, which protected this CPU budget of 15 minutes a
+run. A whole CI run on a clean clone (`.ci/run`) took 19 minutes of wall time on the 8-core machine, with the
+sine at every corner and the over-range sine at two.
+
+Two sweeps run outside CI and write their results to doc/: `make crossings` runs each block's shorter benches
+at the crossings of the supply, temperature and passive ranges (doc/crossings.md), and `make mismatch` runs
+fixed-seed mismatch samples (doc/mismatch.md). The comparator offset sigma from 30 fixed-seed samples of
+`comparator_threshold` is 10.2 mV to 16.5 mV at tt and ss_cold, over the plan's 10 mV, and the stage 2 to 6 gain
+error at the residue swing is over its 0.3% budget at three corners. Both are kept for the model. The model
+rows, the logic bench and flow, the remaining planted faults and the datasheet are not built yet and stand in
+`signoff/pending`.
 
 ## 4. Tools
 
 The project needs ngspice with d_cosim and Icarus support, Icarus Verilog, Python 3 with numpy, scipy,
-matplotlib and pytest, and the SKY130 kit under `PDK_ROOT`. Its sign-off is the `signoff` command of this
-machine, which judges every row of `signoff/alecs.limits.toml` (the copy of the locked limits) through
-`signoff/alecs.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then the rows that are not
-met stand in `signoff/pending`, each with its reason and its measured figure, and CI prints that list.
+matplotlib and pytest, and the SKY130 kit under `PDK_ROOT`. Magic, Netgen and KLayout draw and check the front
+end. Its sign-off is the `signoff` command of this machine, which judges every row of
+`signoff/alecs.limits.toml` and `signoff/frontend.limits.toml` (the copies of the locked limits) through
+`signoff/alecs.toml` and `signoff/frontend.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+Until then the rows that are not met stand in `signoff/pending`, each with its reason, and CI prints that
+list.
 
 ## 5. Repository
 
@@ -107,6 +148,7 @@ met stand in `signoff/pending`, each with its reason and its measured figure, an
 | bench/ | ngspice testbenches and the stimulus files |
 | logic/ | SystemVerilog of the retime and error correction |
 | model/ | measurement, stimulus, noise estimate and trim procedure in Python |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| layout/ | Magic Tcl that draws capshare and opamp1, and the script that renders their views |
+| signoff/ | sign-off configurations, the copies of the locked limits, the pending list, the crossings |
 | tests/ | pytest tests, their cases, and planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, crossings, mismatch samples and layout views |
