@@ -193,8 +193,10 @@ taken and the test or run that covers it; doc/failures.rst has a note on each.
    * - R7
      - ramp_linearity stood at exactly 1 LSB at ss_cold.
      - minor
-     - Reran with the mended comparator and the drawn front end.
-     - ``adc_ramp`` at ss_cold
+     - Not traced to a code and stage. With the mended comparator and the
+       drawn front end the CI run gives 0 LSB at every corner, ss_cold
+       included, so the slow comparator is the likely cause.
+     - ``adc_ramp`` at every corner (``ramp_linearity``)
    * - R8
      - bias_trim reached 4.8% of its 5%: the supply moved ib_s1 by 1.3% to
        1.5% a 0.1 V step, and itest and ib_s1 mismatched by 1% sigma.

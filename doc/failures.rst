@@ -218,3 +218,12 @@ at ss_cold, which the low-threshold input pair and a static cross-coupled hold
 with 1 um set pfets brought to 3.1 ns. High-threshold set pfets were tried and
 reverted: at ss_cold they could not overpower the hold nfets. The comparator
 has 30 transistors instead of 27, and the converter 1,259.
+
+20. Power-down current up to 26 uA at ff_hot
+--------------------------------------------
+
+In the CI run with the mended comparator, the cascoded bias and the drawn
+front end, ``adc_ramp`` at ff_hot reads 26.2 uA in power-down against 16.6 uA
+before, which misses the 10 uA stretch row further. The wider low-threshold
+top-plate switches of the 15 comparators and the larger bias units are the
+likely sources; the leakage was not yet split by block.
