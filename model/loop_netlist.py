@@ -19,6 +19,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.measure import MeasurementError, printed_values
+
 DECK = Path(__file__).resolve().parent.parent / "bench" / "opamp1_loop.sp"
 CELL = "opamp1"
 SPLIT = "opamp1_split"
@@ -270,18 +272,10 @@ def parse_figures(text):
     if re.search(r"transient op started", text, re.IGNORECASE):
         raise LoopNetlistError("the operating point fell back to a transient one")
 
-    values = {}
-    for name in FIGURES:
-        matches = re.findall(rf"^\s*{name}\s*=\s*(\S*)\s*$", text, flags=re.MULTILINE)
-        if len(matches) != 1:
-            raise LoopNetlistError(f"expected one {name} line, found {len(matches)}")
-        try:
-            values[name] = float(matches[0])
-        except ValueError:
-            raise LoopNetlistError(f"{name} reads {matches[0]!r}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise LoopNetlistError(f"{name} reads {values[name]}")
-    return values
+    try:
+        return printed_values(text, FIGURES)
+    except MeasurementError as error:
+        raise LoopNetlistError(str(error)) from None
 
 
 def main():

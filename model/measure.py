@@ -8,6 +8,7 @@ that it cannot read, so a bench that lost a waveform fails instead of passing.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,23 @@ def read_table(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def printed_values(text, names):
+    """The one value printed as `name = value` by a simulation, for each name."""
+    values = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", text, flags=re.MULTILINE)
+        if len(matches) != 1:
+            raise MeasurementError(f"expected one {name} line, found {len(matches)}")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise MeasurementError(f"{name} reads {matches[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} reads {value}")
+        values[name] = value
+    return values
 
 
 def column(table, name):

@@ -21,10 +21,7 @@ def main():
     stim = stimulus.read()
     table = read_table(run / "overrange.txt")
 
-    period = 1 / stim["clock_hz"]
-    first = stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9
-    instants = np.arange(first, table["time"][-1], period)
-    codes, valid = read_codes(table, instants, vdd)
+    codes, valid = read_codes(table, stimulus.read_instants(stim, table["time"][-1]), vdd)
 
     samples = int(stim["overrange_samples"])
     if codes.size < samples or not np.all(valid[-samples:]):

@@ -17,10 +17,7 @@ def main():
     stim = stimulus.read()
     table = read_table(run / "sine.txt")
 
-    period = 1 / stim["clock_hz"]
-    first = stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9
-    instants = np.arange(first, table["time"][-1], period)
-    codes, valid = read_codes(table, instants, vdd)
+    codes, valid = read_codes(table, stimulus.read_instants(stim, table["time"][-1]), vdd)
 
     samples = int(stim["samples"])
     record = codes[valid][-samples:]

@@ -67,6 +67,13 @@ def read(path=STIMULUS):
     return values
 
 
+def read_instants(stimulus, end):
+    """Instants at which the output code is read, one a period, up to end."""
+    period = 1 / stimulus["clock_hz"]
+    first = (stimulus["clock_delay_ns"] + stimulus["read_delay_ns"]) * 1e-9
+    return np.arange(first, end, period)
+
+
 def signal_hz(stimulus):
     return stimulus["clock_hz"] * stimulus["signal_bin"] / stimulus["samples"]
 

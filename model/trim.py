@@ -16,6 +16,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.measure import MeasurementError, printed_values
+
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 COLD_TEMP = -40.0
@@ -72,19 +74,10 @@ def drift_percent(cold, hot, reference):
 
 def parse_values(text, names):
     """The one value printed as `name = value` for each name."""
-    values = {}
-    for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", text, flags=re.MULTILINE)
-        if len(matches) != 1:
-            raise TrimError(f"expected one {name} line, found {len(matches)}")
-        try:
-            value = float(matches[0])
-        except ValueError:
-            raise TrimError(f"{name} reads {matches[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise TrimError(f"{name} reads {value}")
-        values[name] = value
-    return values
+    try:
+        return printed_values(text, names)
+    except MeasurementError as error:
+        raise TrimError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
