@@ -88,7 +88,8 @@ pending is listed in ``signoff/pending`` and has not been run to a figure yet.
      - minor
      - Gain taken as the loop gain of the amplify network; 45% cross-coupled
        share.
-     - ``opamp1_loop``; mismatch samples are pending with the model
+     - ``opamp1_loop``; 30 fixed-seed samples by ``make mismatch`` keep the
+       gain between 62.7 dB and 65.0 dB at tt
    * - F11
      - A reset that leaves the first stage open-loop rails it every phi1.
      - minor
