@@ -227,3 +227,12 @@ front end, ``adc_ramp`` at ff_hot reads 26.2 uA in power-down against 16.6 uA
 before, which misses the 10 uA stretch row further. The wider low-threshold
 top-plate switches of the 15 comparators and the larger bias units are the
 likely sources; the leakage was not yet split by block.
+
+21. Settling over its row in one mismatch sample
+------------------------------------------------
+
+``make mismatch`` ran ``stage1_settling`` at ss_cold over 10 fixed-seed
+samples on the extracted front end. The error spread from 0.005 mV to 2.14 mV,
+and one sample exceeded the 2 mV of the settling row, which CI judges without
+mismatch (1.66 mV). The sample was not yet traced to a device; it stands in
+the pending list.

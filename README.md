@@ -114,9 +114,9 @@ front end), so the converter runs use it; it is kept out of .noise.
 |---|---|---|---|---|
 | adc_sine, tt | Sparse 1.3, schematic | 1,214 | 7.8 us | 33.6 |
 | adc_ramp, tt | Sparse 1.3, schematic | 1,214 | 6.9 us | 26.5 |
-| adc_sine, tt | KLU, extracted | 1,259 | 7.8 us | CPU_SINE |
-| adc_ramp, tt | KLU, extracted | 1,259 | 6.9 us | CPU_RAMP |
-| adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | CPU_OVER |
+| adc_sine, tt | KLU, extracted | 1,259 | 7.8 us | 12.5 |
+| adc_ramp, tt | KLU, extracted | 1,259 | 6.9 us | 10.4 |
+| adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | 7.5 |
 
 The converter holds 1,259 transistors against the plan's 1,200, which protected this CPU budget of 15 minutes a
 run. A whole CI run on a clean clone (`.ci/run`) took 19 minutes of wall time on the 8-core machine, with the
