@@ -122,13 +122,19 @@ The converter holds 1,259 transistors against the plan's 1,200, which protected 
 run. A whole CI run on a clean clone (`.ci/run`) took 19 minutes of wall time on the 8-core machine, with the
 sine at every corner and the over-range sine at two.
 
-Two sweeps run outside CI and write their results to doc/: `make crossings` runs each block's shorter benches
-at the crossings of the supply, temperature and passive ranges (doc/crossings.md), and `make mismatch` runs
-fixed-seed mismatch samples (doc/mismatch.md). The comparator offset sigma from 30 fixed-seed samples of
-`comparator_threshold` is 10.2 mV to 16.5 mV at tt and ss_cold, over the plan's 10 mV, and the stage 2 to 6 gain
-error at the residue swing is over its 0.3% budget at three corners. Both are kept for the model. The model
-rows, the logic bench and flow, the remaining planted faults and the datasheet are not built yet and stand in
-`signoff/pending`.
+Two sweeps run outside CI and write their results to doc/. `make crossings` runs each block's shorter benches
+at the crossings of the supply, temperature and passive ranges (doc/crossings.md). Every row holds there but
+one: `comparator_flip` makes 2 wrong decisions of 100 at ff, 1.9 V, -40 C with high passives, on inputs 3 mV
+from thresholds that sit up to 3 mV off at that crossing. `make mismatch` runs fixed-seed mismatch samples on
+the extracted front end (doc/mismatch.md). Over 30 samples at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and
+79.7 to 83.7 degrees of margin, and the comparators make 3 to 5 wrong decisions of 100 on those 3 mV inputs,
+which their offset explains. Over 10 samples at ss_cold the stage-1 settling error spreads from 0.005 mV to
+2.14 mV, one sample over the row. The comparator offset sigma from 30 fixed-seed samples of
+`comparator_threshold` (`signoff sim --samples 30`, run on the mended comparator before the drawn front end was
+wired in) is 10.2 mV to 16.5 mV at tt and ss_cold, over the plan's 10 mV, and the stage 2 to 6 gain error at
+the residue swing is over its 0.3% budget at three corners. These are kept for the model. The crossing and
+settling misses, the model rows, the logic bench and flow, the remaining planted faults and the datasheet stand
+in `signoff/pending`.
 
 ## 4. Tools
 
