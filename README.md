@@ -129,7 +129,8 @@ from thresholds that sit up to 3 mV off at that crossing. `make mismatch` runs f
 the extracted front end (doc/mismatch.md). Over 30 samples at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and
 79.7 to 83.7 degrees of margin, and the comparators make 3 to 5 wrong decisions of 100 on those 3 mV inputs,
 which their offset explains. Over 10 samples at ss_cold the stage-1 settling error spreads from 0.005 mV to
-2.14 mV, one sample over the row. The comparator offset sigma from 30 fixed-seed samples of
+2.14 mV, one sample over the row, and the set A against set B gain of stage 1 spreads from -0.32% to -0.69%
+over 30 samples at tt. The comparator offset sigma from 30 fixed-seed samples of
 `comparator_threshold` (`signoff sim --samples 30`, run on the mended comparator before the drawn front end was
 wired in) is 10.2 mV to 16.5 mV at tt and ss_cold, over the plan's 10 mV, and the stage 2 to 6 gain error at
 the residue swing is over its 0.3% budget at three corners. These are kept for the model. The crossing and
