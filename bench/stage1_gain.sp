@@ -7,8 +7,6 @@ stage1_gain: stage-1 closed-loop gain of each sampling set
 * at the middle code. The gain of a set is the change of its two outputs over
 * the change of its two inputs, read where stage 2 samples them, as p2e
 * falls through 80% of vdd and the stage-2 top-plate switches still conduct. Set A is the set that samples while pp is low.
-.include circuit/stage.spice
-.include circuit/subadc.spice
 
 .param period  = 100n
 .param tclock  = 5n
@@ -17,32 +15,8 @@ stage1_gain: stage-1 closed-loop gain of each sampling set
 .csparam vmid  = {vdd/2}
 .csparam swing = {4*level}
 
-* ------------------------------------------------------------------------------
-* Supply, references, clock and bias
-* ------------------------------------------------------------------------------
-vsupply  vdd      0      {vdd}
-vcms     vcm_src  0      0.9
-vrps     vrp_src  0      1.3
-vrns     vrn_src  0      0.5
-rcm      vcm_src  vcm    50
-rrp      vrp_src  vrefp  50
-rrn      vrn_src  vrefn  50
-xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
-rclk     clk_src  clk    50
-vpd      pd       0      0
-
-* The clock generator is held for the first two periods, as after a reset,
-* so that every CMFB capacitor starts from its refresh targets. Without it
-* the output common mode was still 0.5 V high after five periods.
-vhold    hold_src 0      pwl(0 {vdd} {tclock+2*period} {vdd} {tclock+2*period+1n} 0)
-rhold    hold_src hold   50
-xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
-xbias    pd 0 0 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
-rtest    itest    0      40k
+* supplies, references, clock and bias
+.include bench/stage_harness.spice
 
 * DAC at the middle code
 vdz      dz       0      {vdd}

@@ -7,37 +7,14 @@ stage1_settling: stage-1 residue settling after a conversion of the opposite pol
 * reset, after a conversion of the other sign. The error is the output at the
 * end of the last amplify less the output of the same run with a ten times
 * slower clock.
-.include circuit/stage.spice
-.include circuit/subadc.spice
 .include bench/settling_drive.spice
 
 .param period  = 100n
 .param tclock  = 5n
 .csparam vmid   = {vdd/2}
 
-* ------------------------------------------------------------------------------
-* Supply, references and clock
-* ------------------------------------------------------------------------------
-vsupply  vdd      0      {vdd}
-vcms     vcm_src  0      0.9
-vrps     vrp_src  0      1.3
-vrns     vrn_src  0      0.5
-rcm      vcm_src  vcm    50
-rrp      vrp_src  vrefp  50
-rrn      vrn_src  vrefn  50
-xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
-rclk     clk_src  clk    50
-vpd      pd       0      0
-
-* The clock generator is held for the first two periods, as after a reset,
-* so that every CMFB capacitor starts from its refresh targets. Without it
-* the output common mode was still 0.5 V high after five periods.
-vhold    hold_src 0      pwl(0 {vdd} {tclock+2*period} {vdd} {tclock+2*period+1n} 0)
-rhold    hold_src hold   50
+* supplies, references, clock and bias
+.include bench/stage_harness.spice
 
 * input and DAC code, from dp to dn and back
 xdrive   vinp vinn dp dz dn vdd 0 settling_drive
@@ -45,9 +22,7 @@ xdrive   vinp vinn dp dz dn vdd 0 settling_drive
 * ------------------------------------------------------------------------------
 * Stage 1 and its stage-2 load
 * ------------------------------------------------------------------------------
-xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
-xbias    pd 0 0 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
-rtest    itest    0      40k
+* bias outputs of stages 3 to 6
 xbdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbdiode4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbdiode5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

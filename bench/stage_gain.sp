@@ -10,39 +10,13 @@ stage_gain: closed-loop gain error of stages 2 to 6 at the -1 dBFS residue swing
 * p1e falls through 80% of vdd, at speed and in the same run with a ten times
 * slower clock, which leaves the static part alone.
 * Each error is the magnitude of 1 - gain / 2; the gains are printed too.
-.include circuit/stage.spice
-.include circuit/subadc.spice
 
 .param period = 100n
 .param tclock = 5n
 .csparam vread = {0.8*vdd}
 
-* ------------------------------------------------------------------------------
-* Supply, references, clock and bias
-* ------------------------------------------------------------------------------
-vsupply  vdd      0      {vdd}
-vcms     vcm_src  0      0.9
-vrps     vrp_src  0      1.3
-vrns     vrn_src  0      0.5
-rcm      vcm_src  vcm    50
-rrp      vrp_src  vrefp  50
-rrn      vrn_src  vrefn  50
-xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
-rclk     clk_src  clk    50
-vpd      pd       0      0
-
-* The clock generator is held for the first two periods, as after a reset,
-* so that every CMFB capacitor starts from its refresh targets. Without it
-* the output common mode was still 0.5 V high after five periods.
-vhold    hold_src 0      pwl(0 {vdd} {tclock+2*period} {vdd} {tclock+2*period+1n} 0)
-rhold    hold_src hold   50
-xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd 0 clockgen
-xbias    pd 0 0 0 vdd ib1 ib2 ib3 ib4 ib5 ib6 itest vdd 0 bias
-rtest    itest    0      40k
+* supplies, references, clock and bias
+.include bench/stage_harness.spice
 xbdiode1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * DAC at the middle code
