@@ -11,14 +11,14 @@ IVLNG   := $(abspath $(dir $(NGSPICE))../lib/ngspice/ivlng.so)
 # Logic for d_cosim
 # ------------------------------------------------------------------------------
 # d_cosim loads ivlng.so and ivlng.vpi from the ngspice installation, which
-# carries its own libvvp. Only the .vvp image is built here, from the one
-# module, so that a testbench beside it in logic/ never becomes a second root.
-logic: $(BUILD)/logic/alecs_logic.vvp
+# carries its own libvvp. Only the .vvp image is built here, with the
+# wrapper as its root, so that a testbench in logic/ never becomes a second one.
+logic: $(BUILD)/logic/alecs_logic_cosim.vvp
 	@test -f $(IVLNG) || { echo "ngspice has no $(IVLNG); d_cosim cannot run Icarus"; exit 1; }
 
-$(BUILD)/logic/alecs_logic.vvp: logic/alecs_logic.sv
+$(BUILD)/logic/alecs_logic_cosim.vvp: logic/alecs_logic.sv logic/alecs_logic_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s alecs_logic -o $@ $<
+	iverilog -g2012 -s alecs_logic_cosim -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Drawn front end

@@ -1,8 +1,9 @@
 * ==============================================================================
 * logic_cosim.inc  retime and error-correction logic through d_cosim
 * ==============================================================================
-* The logic is the Icarus build of module alecs_logic (make logic). d_cosim
-* maps the first node of each bracket to the top bit of the Verilog vector:
+* The logic is the Icarus build of module alecs_logic behind its one-vector
+* wrapper alecs_logic_cosim (make logic). d_cosim maps the first node of each
+* bracket to the top bit of the Verilog vector:
 *   in[17:0] = {clk, pd, reset, c1h, c1l, c2h, c2l, c3h, c3l, c4h, c4l,
 *               c5h, c5l, c6h, c6l, f1, f2, f3}
 *   out[8:0] = {code7, code6, code5, code4, code3, code2, code1, code0, valid}
@@ -32,7 +33,7 @@ alogic [dclk dpd dreset dc1h dc1l dc2h dc2l dc3h dc3l dc4h dc4l dc5h dc5l dc6h
 * and a truncated step that ngspice then rejects runs Icarus backwards
 * ("time reversal" in the Icarus shim).
 .model logic_core d_cosim simulation="ivlng" delay=2n
-+ sim_args=["$ROOT/build/logic/alecs_logic.vvp"]
++ sim_args=["$ROOT/build/logic/alecs_logic_cosim.vvp"]
 
 * ------------------------------------------------------------------------------
 * Outputs

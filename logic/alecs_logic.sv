@@ -1,40 +1,29 @@
 // =============================================================================
 // alecs_logic.sv  retime and digital error correction of the pipeline
 // =============================================================================
-// Port vectors for d_cosim, which takes one input and one output vector:
-//   in[17:0]  = {clk, pd, reset, c1h, c1l, c2h, c2l, c3h, c3l, c4h, c4l,
-//                c5h, c5l, c6h, c6l, f1, f2, f3}
-//   out[8:0]  = {code7, code6, code5, code4, code3, code2, code1, code0, valid}
-//
 // A sample is taken at the p2e fall just after the clk rising edge that starts
 // period n. Its code is written on the clk rising edge that starts period n + 5
 // and holds for one period, so the latency is 5 periods from the sampling edge.
+// Each stage input is {cNh, cNl} of its two comparators, and flash is
+// {f1, f2, f3}.
 `timescale 1ns / 1ps
 
 module alecs_logic (
-    input  logic [17:0] in,
-    output logic [8:0]  out
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       reset,
+    input  logic [1:0] stage1,
+    input  logic [1:0] stage2,
+    input  logic [1:0] stage3,
+    input  logic [1:0] stage4,
+    input  logic [1:0] stage5,
+    input  logic [1:0] stage6,
+    input  logic [2:0] flash,
+    output logic [7:0] code,
+    output logic       valid
 );
 
     localparam int LATENCY = 5;
-
-    // -------------------------------------------------------------------------
-    // Inputs
-    // -------------------------------------------------------------------------
-    logic       clk, pd, reset;
-    logic [1:0] stage1, stage2, stage3, stage4, stage5, stage6;
-    logic [2:0] flash;
-
-    assign clk    = in[17];
-    assign pd     = in[16];
-    assign reset  = in[15];
-    assign stage1 = in[14:13];
-    assign stage2 = in[12:11];
-    assign stage3 = in[10:9];
-    assign stage4 = in[8:7];
-    assign stage5 = in[6:5];
-    assign stage6 = in[4:3];
-    assign flash  = in[2:0];
 
     // -------------------------------------------------------------------------
     // Reset and power-down synchroniser
@@ -129,8 +118,6 @@ module alecs_logic (
     // d = s - 1 reduces to the weighted sum of s below. It spans 0 to 255
     // exactly, so it never leaves the 8-bit range and needs no clipping.
     logic [7:0] sum;
-    logic [7:0] code;
-    logic       valid;
     logic [2:0] flush;
 
     assign sum = {delay1[7:6], 6'd0} + {1'b0, delay2[5:4], 5'd0} + {2'b0, delay3[3:2], 4'd0}
@@ -154,7 +141,5 @@ module alecs_logic (
             valid <= flush == 3'(LATENCY - 1);
         end
     end
-
-    assign out = {code, valid};
 
 endmodule
