@@ -64,10 +64,11 @@ class Residue:
     slew_v_per_s: float = float("inf")
     amplify_s: float = 1.0
     start: float = 0.0
+    skew_s: float = 0.0
 
     def check(self, name):
         _finite(name, self.gain, self.dac_step, self.offset, self.cubic, self.tau_s,
-                self.amplify_s, self.start)
+                self.amplify_s, self.start, self.skew_s)
         if not 1.0 < self.gain < 3.0:
             raise ModelError(f"{name}: gain {self.gain} is outside 1 to 3")
         if not 0.4 < self.dac_step < 1.2:
@@ -103,7 +104,6 @@ class Stage:
 class Pipeline:
     stages: tuple = tuple(Stage() for _ in range(STAGES))
     flash: tuple = tuple(Comparator.ideal(threshold) for threshold in FLASH_THRESHOLDS)
-    skew_s: float = 0.0
     noise_rms_v: float = 0.0
 
     def check(self):
@@ -113,7 +113,7 @@ class Pipeline:
             stage.check(f"stage {index + 1}")
         for index, comparator in enumerate(self.flash):
             comparator.check(f"flash comparator {index + 1}")
-        _finite("pipeline", self.skew_s, self.noise_rms_v)
+        _finite("pipeline", self.noise_rms_v)
         if self.noise_rms_v < 0:
             raise ModelError("noise must not be negative")
         return self
@@ -124,9 +124,10 @@ class Pipeline:
         voltage = np.asarray(voltage, dtype=float)
         if voltage.ndim != 1 or not np.all(np.isfinite(voltage)):
             raise ModelError("the input must be a finite 1-D array")
+        slope = np.zeros_like(voltage) if slope is None else np.asarray(slope, dtype=float)
+        if slope.shape != voltage.shape:
+            raise ModelError("the slope must match the input")
         held = voltage.copy()
-        if slope is not None:
-            held = held + self.skew_s * np.asarray(slope, dtype=float)
         if self.noise_rms_v > 0:
             if rng is None:
                 raise ModelError("noise needs a seeded generator")
@@ -144,7 +145,10 @@ class Pipeline:
             output = np.empty(count)
             for set_index, residue_set in enumerate(stage.sets):
                 taken = slice(set_index, None, len(stage.sets))
-                output[taken] = residue_set.output(residue[taken], decision[taken])
+                tracked = residue[taken]
+                if index == 0:
+                    tracked = tracked + residue_set.skew_s * slope[taken]
+                output[taken] = residue_set.output(tracked, decision[taken])
             residue = output
 
         flash_bits = np.stack([decide(residue, comparator) for comparator in self.flash], axis=1)
