@@ -162,6 +162,20 @@ def amplify_variance(name, header, netlist, vdd, folder):
     return parse_total(result.stdout) ** 2
 
 
+def estimate(header, netlist, vdd, temperature, folder):
+    """Input-referred noise variance (V^2) and its parts, from .noise and kT/C."""
+    cells = Path(netlist).read_text()
+    for cell in ("opamp1", "opamp2", "tgate"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", cells, flags=re.MULTILINE | re.IGNORECASE):
+            raise NoiseError(f"the netlist holds no subcircuit {cell}")
+    stage1_amplify = amplify_variance("stage1", header, netlist, vdd, folder)
+    backend_amplify = amplify_variance("backend", header, netlist, vdd, folder)
+    stage1_sampling = sampled_variance(STAGE1_SAMPLING_F, temperature)
+    backend_sampling = sampled_variance(BACKEND_SAMPLING_F, temperature)
+    total = input_variance(stage1_sampling, stage1_amplify, backend_sampling, backend_amplify)
+    return total, stage1_sampling, stage1_amplify
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -171,16 +185,7 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise NoiseError(f"corner setting missing or unreadable: {error}") from None
-    cells = Path(netlist).read_text()
-    for cell in ("opamp1", "opamp2", "tgate"):
-        if not re.search(rf"^\.subckt\s+{cell}\s", cells, flags=re.MULTILINE | re.IGNORECASE):
-            raise NoiseError(f"the netlist holds no subcircuit {cell}")
-
-    stage1_amplify = amplify_variance("stage1", header, netlist, vdd, folder)
-    backend_amplify = amplify_variance("backend", header, netlist, vdd, folder)
-    stage1_sampling = sampled_variance(STAGE1_SAMPLING_F, temperature)
-    backend_sampling = sampled_variance(BACKEND_SAMPLING_F, temperature)
-    total = input_variance(stage1_sampling, stage1_amplify, backend_sampling, backend_amplify)
+    total, stage1_sampling, stage1_amplify = estimate(header, netlist, vdd, temperature, folder)
 
     print("estimate from .noise of each amplify network plus kT/C, input-referred, mV rms:")
     print(f"  stage-1 sampling  {stage1_sampling ** 0.5 * 1e3:.4f}")
