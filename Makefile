@@ -124,3 +124,12 @@ mismatch: setup logic layout
 	        || echo "    no figure: see build/mismatch/$$bench.log"; \
 	    } >> doc/mismatch.md; \
 	done
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow
+# ------------------------------------------------------------------------------
+# The stock ORFS flow on sky130hd, then timing at its slow and fast corners.
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py
