@@ -1,0 +1,187 @@
+# ==============================================================================
+# test_pipeline.py  behavioural model equations and the model bench arithmetic
+# ==============================================================================
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import bench, pipeline, stimulus
+from model.measure import quantise
+
+LSB = pipeline.LSB
+# seeded uniform inputs, so that no equation lands exactly on a code edge
+INPUTS = np.sort(np.random.default_rng(3).uniform(-0.79, 0.79, 4001))
+
+
+def stage1_with(**changes):
+    ideal = pipeline.ideal()
+    stage = replace(ideal.stages[0], sets=(replace(pipeline.Residue(), **changes),))
+    return replace(ideal, stages=(stage,) + ideal.stages[1:])
+
+
+# ------------------------------------------------------------------------------
+# Ideal converter
+# ------------------------------------------------------------------------------
+def test_ideal_model_is_the_ideal_quantiser():
+    assert np.array_equal(pipeline.ideal().convert(INPUTS).codes, quantise(INPUTS))
+
+
+def test_ideal_model_gives_the_ideal_sndr_of_the_stimulus():
+    values = stimulus.read()
+    assert bench.noiseless_sndr_db(pipeline.ideal(), values) == pytest.approx(
+        stimulus.ideal_sndr(values), abs=1e-9)
+    assert stimulus.ideal_sndr(values) == pytest.approx(values["ideal_sndr_db"], abs=0.01)
+
+
+def test_correction_spans_every_code_without_clipping():
+    codes = pipeline.ideal().convert(np.linspace(-0.9, 0.9, 20001)).codes
+    assert codes.min() == 0 and codes.max() == 255
+    assert set(np.unique(codes)) == set(range(256))
+
+
+# ------------------------------------------------------------------------------
+# Known errors move the codes as their equations say
+# ------------------------------------------------------------------------------
+def test_stage1_gain_error_is_an_input_gain_error():
+    # residue (2(1+e) v - Vref d) read by an ideal back end is (1+e) v at the input
+    error = 0.01
+    codes = stage1_with(gain=2 * (1 + error)).convert(INPUTS).codes
+    assert np.array_equal(codes, quantise((1 + error) * INPUTS))
+
+
+def test_stage1_output_offset_is_half_at_the_input():
+    offset = 8 * LSB
+    codes = stage1_with(offset=offset).convert(INPUTS).codes
+    expected = quantise(INPUTS + offset / 2)
+    assert np.array_equal(codes, expected)
+    assert np.median(codes - quantise(INPUTS)) == 4
+
+
+def test_dac_step_error_is_a_code_step_at_the_decisions():
+    error = 0.0123
+    codes = stage1_with(dac_step=pipeline.VREF * (1 + error)).convert(INPUTS).codes
+    decision = (INPUTS >= pipeline.STAGE_THRESHOLD).astype(int) + (INPUTS >= -pipeline.STAGE_THRESHOLD) - 1
+    assert np.array_equal(codes, quantise(INPUTS - decision * pipeline.VREF * error / 2))
+
+
+def test_incomplete_linear_settling_scales_the_residue():
+    tau, amplify = 5e-9, 20e-9
+    codes = stage1_with(tau_s=tau, amplify_s=amplify).convert(INPUTS).codes
+    decision = (INPUTS >= pipeline.STAGE_THRESHOLD).astype(int) + (INPUTS >= -pipeline.STAGE_THRESHOLD) - 1
+    residue = (2 * INPUTS - pipeline.VREF * decision) * (1 - math.exp(-amplify / tau))
+    assert np.array_equal(codes, quantise(decision * pipeline.VREF / 2 + residue / 2))
+
+
+def test_offsets_inside_the_redundancy_leave_the_codes():
+    ideal = pipeline.ideal()
+    shifted = tuple(replace(stage, low=pipeline.Comparator.ideal(-0.2 + 0.06),
+                            high=pipeline.Comparator.ideal(0.2 - 0.07)) for stage in ideal.stages)
+    codes = replace(ideal, stages=shifted).convert(INPUTS).codes
+    assert np.array_equal(codes, quantise(INPUTS))
+
+
+def test_tracking_skew_samples_the_input_later():
+    skew = 1e-9
+    slope = np.full_like(INPUTS, 2e7)
+    codes = stage1_with(skew_s=skew).convert(INPUTS, slope).codes
+    assert np.array_equal(codes, quantise(INPUTS + skew * slope))
+
+
+# ------------------------------------------------------------------------------
+# Settling and comparator memory
+# ------------------------------------------------------------------------------
+def test_settling_slews_then_settles_with_one_pole():
+    tau, slew, amplify = 2e-9, 1e8, 30e-9
+    # small step: linear from the start
+    assert pipeline.settle(0.0, 0.1, tau, slew, amplify) == pytest.approx(0.1 * (1 - math.exp(-15)))
+    # large step: 8 ns of slewing to within slew * tau, then 22 ns of one pole
+    reached = pipeline.settle(0.0, 1.0, tau, slew, amplify)
+    assert reached == pytest.approx(1.0 - 0.2 * math.exp(-(30e-9 - 8e-9) / tau))
+    assert pipeline.settle(0.0, -1.0, tau, slew, amplify) == pytest.approx(-reached)
+    # too short to leave slewing
+    assert pipeline.settle(0.0, 1.0, tau, slew, 5e-9) == pytest.approx(0.5)
+
+
+def test_comparator_threshold_follows_its_last_decision():
+    memory = pipeline.Comparator(after_low=0.01, after_high=-0.01)
+    assert list(pipeline.decide([0.02, 0.0, 0.0, -0.02, 0.0], memory)) == [True, True, True, False, False]
+    reversed_memory = pipeline.Comparator(after_low=-0.01, after_high=0.01)
+    assert list(pipeline.decide([0.02, 0.0, -0.02, 0.0], reversed_memory)) == [True, False, False, True]
+
+
+def test_two_sets_take_alternate_samples():
+    ideal = pipeline.ideal()
+    sets = (pipeline.Residue(), pipeline.Residue(offset=16 * LSB))
+    stage = replace(ideal.stages[0], sets=sets)
+    model = replace(ideal, stages=(stage,) + ideal.stages[1:])
+    inputs = np.full(6, 0.1 + 0.3 * LSB)
+    shift = model.convert(inputs).codes - quantise(inputs)
+    assert list(shift) == [0, 8, 0, 8, 0, 8]
+
+
+def test_noise_is_seeded_and_needs_a_generator():
+    noisy = replace(pipeline.ideal(), noise_rms_v=2 * LSB)
+    first = noisy.convert(INPUTS, rng=np.random.default_rng(5)).codes
+    again = noisy.convert(INPUTS, rng=np.random.default_rng(5)).codes
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, quantise(INPUTS))
+    with pytest.raises(pipeline.ModelError):
+        noisy.convert(INPUTS)
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled parameters
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("changes", [dict(gain=float("nan")), dict(gain=0.5), dict(dac_step=None),
+                                     dict(tau_s=-1e-9), dict(offset=float("inf")),
+                                     dict(slew_v_per_s=0.0)])
+def test_bad_residue_parameter_fails(changes):
+    with pytest.raises(pipeline.ModelError):
+        stage1_with(**changes).convert(INPUTS)
+
+
+def test_bad_threshold_or_stage_count_fails():
+    ideal = pipeline.ideal()
+    broken = replace(ideal.stages[2], high=pipeline.Comparator(after_low=None, after_high=0.2))
+    with pytest.raises(pipeline.ModelError):
+        replace(ideal, stages=ideal.stages[:2] + (broken,) + ideal.stages[3:]).convert(INPUTS)
+    with pytest.raises(pipeline.ModelError):
+        replace(ideal, stages=ideal.stages[:5]).convert(INPUTS)
+    with pytest.raises(pipeline.ModelError):
+        ideal.convert(np.array([0.1, float("nan")]))
+
+
+# ------------------------------------------------------------------------------
+# Model bench arithmetic
+# ------------------------------------------------------------------------------
+def test_averaged_sndr_of_one_record_is_its_sndr():
+    values = stimulus.read()
+    codes = pipeline.ideal().convert(bench.sine(128, 61, 0.713, 0.3)[0]).codes
+    from model.measure import sndr_db
+    assert bench.averaged_sndr_db([codes], 61) == pytest.approx(sndr_db(codes, 61))
+    assert bench.averaged_sndr_db([codes, codes], 61) == pytest.approx(sndr_db(codes, 61))
+    assert values["samples"] == 64
+
+
+def test_noisy_sndr_of_the_ideal_model_is_near_the_quantiser():
+    figure = bench.noisy_sndr_db(pipeline.ideal(), seed=0)
+    amplitude = pipeline.VREF * 10 ** (bench.AMPLITUDE_DBFS / 20)
+    voltage = bench.sine(bench.RECORDS * bench.RECORD_SAMPLES, bench.RECORDS * bench.RECORD_BIN,
+                         amplitude, 0.3)[0]
+    records = quantise(voltage).reshape(bench.RECORDS, bench.RECORD_SAMPLES)
+    assert figure == pytest.approx(bench.averaged_sndr_db(records, bench.RECORD_BIN))
+    assert 47.5 < figure < 49.9
+    noisy = bench.noisy_sndr_db(replace(pipeline.ideal(), noise_rms_v=LSB), seed=0)
+    # one LSB rms of noise beside LSB^2/12 of quantisation noise
+    expected = 10 * math.log10(amplitude ** 2 / 2 / (LSB ** 2 / 12 + LSB ** 2))
+    assert noisy == pytest.approx(expected, abs=0.5)
+
+
+def test_sine_slope_is_the_derivative():
+    voltage, slope = bench.sine(128, 61, 0.7, 0.2)
+    step = 1e-12
+    turns = 61 * np.arange(128) / 128
+    later = 0.7 * np.sin(2 * math.pi * (turns + 61 / 128 * step / 100e-9) + 0.2)
+    assert np.allclose((later - voltage) / step, slope, rtol=1e-3, atol=1e3)
