@@ -133,3 +133,26 @@ mismatch: setup logic layout
 
 flow:
 	$(PYTHON) flow/run.py
+
+# ------------------------------------------------------------------------------
+# Model sweeps, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at every corner without mismatch leaves a parameter file in
+# each run folder, and model.sweeps runs the long records on those models.
+.PHONY: sweeps vectors spectrum
+
+sweeps: setup logic layout
+	mkdir -p $(BUILD)/sweeps
+	signoff sim signoff/alecs.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	    > $(BUILD)/sweeps/model.log 2>&1 || { tail -20 $(BUILD)/sweeps/model.log; exit 1; }
+	$(PYTHON) -m model.sweeps
+
+# decision streams of the logic bench, from the model
+vectors:
+	$(PYTHON) -m model.logic_vectors
+
+# spectrum of the typical sine on transistors, for the datasheet
+SINE_CODES := $(BUILD)/signoff/alecs.sim.adc_sine/spec/adc_sine/tt/sine_codes.txt
+
+spectrum: sine
+	$(PYTHON) -m model.spectrum $(SINE_CODES) doc/spectrum_adc_sine.png

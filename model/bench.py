@@ -10,6 +10,7 @@ clock with noise (8 records of 128 samples, seeded), and the stimulus of
 adc_sine with noise off.
 """
 
+import json
 import math
 import os
 import sys
@@ -131,6 +132,7 @@ def main():
     noise_rms_v = noise.estimate(header, netlist, vdd, temperature, folder)[0] ** 0.5
 
     model = build(frontend, comparators, noise_rms_v)
+    (folder / "parameters.json").write_text(json.dumps(pipeline.to_dict(model), indent=1))
     report(model, frontend, noise_rms_v)
     print(f"sndr_db = {noisy_sndr_db(model, seed):.3f}")
     print(f"sndr_noiseless_db = {noiseless_sndr_db(model, stimulus.read()):.3f}")

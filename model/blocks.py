@@ -32,8 +32,8 @@ FRONTEND_POINTS = 16
 FRONTEND_AMPLITUDE = 0.713
 FRONTEND_PHASE_DEG = 9.0
 READ_FRACTION = 0.8
-SEARCH_STEPS = 9
-SEARCH_SPAN = 0.064
+SEARCH_STEPS = 10
+SEARCH_SPAN = 0.128
 PRIOR_LEVEL = 0.8
 
 
@@ -345,16 +345,16 @@ xdecm    vcm   0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdecp    vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdecn    vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* track as p2e and latch as p1 of stage 1, 50 ohm and 1 ns edges
-vtrack   tracks 0 pulse(0 {vdd} 50.5n 1n 1n 46n 100n)
-vlatch   latchs 0 pulse(0 {vdd} 0.5n  1n 1n 47n 100n)
+* track, then latch, as p2e and p1 of stage 1, 50 ohm and 1 ns edges
+vtrack   tracks 0 pulse(0 {vdd} 0.5n  1n 1n 46n 100n)
+vlatch   latchs 0 pulse(0 {vdd} 50.5n 1n 1n 47n 100n)
 rtrack   tracks track 50
 rlatch   latchs latch 50
 
-* The prior decision is sign * {prior} V in the first period, then the level
-* under test. Both sources are bench sources behind 50 ohm.
+* The first decision is on sign * {prior} V. The input moves to the level
+* under test while that decision is latched, as a residue does.
 vsign    sign  0 1
-vprior   prior 0 pwl(0 1 95n 1 96n 0)
+vprior   prior 0 pwl(0 1 60n 1 61n 0)
 {inputs}
 
 .control
@@ -377,8 +377,8 @@ x_{name} inp_{name} inn_{name} {order} vcm track latch out_{name} outb_{name} vd
 xlo_{name} out_{name} load_{name} vdd 0 inv wn=1 wp=2
 xlb_{name} outb_{name} loadb_{name} vdd 0 inv"""
 
-# the decision of the second period, read late in its latch phase
-DECISION_READ = 140e-9
+# the second decision, read late in its latch phase
+DECISION_READ = 190e-9
 
 
 def comparator_search(span=SEARCH_SPAN, steps=SEARCH_STEPS):

@@ -221,3 +221,32 @@ def _finite(name, *values):
     for value in values:
         if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
             raise ModelError(f"{name}: parameter {value!r} is not a finite number")
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+def to_dict(model):
+    """Plain numbers of a model, for the parameter file of a model bench run."""
+    def comparator(item):
+        return {"after_low": float(item.after_low), "after_high": float(item.after_high)}
+    return {
+        "stages": [{"low": comparator(stage.low), "high": comparator(stage.high),
+                    "sets": [{name: float(value) for name, value in residue.__dict__.items()}
+                             for residue in stage.sets]} for stage in model.stages],
+        "flash": [comparator(item) for item in model.flash],
+        "noise_rms_v": float(model.noise_rms_v),
+    }
+
+
+def from_dict(values):
+    """Model from a parameter file; a missing or extra key fails."""
+    try:
+        stages = tuple(Stage(low=Comparator(**stage["low"]), high=Comparator(**stage["high"]),
+                             sets=tuple(Residue(**residue) for residue in stage["sets"]))
+                       for stage in values["stages"])
+        flash = tuple(Comparator(**item) for item in values["flash"])
+        model = Pipeline(stages=stages, flash=flash, noise_rms_v=values["noise_rms_v"])
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"unreadable parameter file: {error}") from None
+    return model.check()

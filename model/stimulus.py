@@ -4,7 +4,7 @@
 """Reads the stimulus file and, run as a program, writes it anew.
 
 The phase is chosen where an ideal 8-bit quantiser on the 64-sample record
-changes least against a small offset (design review F5), and the ideal SNDR at
+changes least against a small offset (Design review, section 1), and the ideal SNDR at
 that phase is recorded beside it.
 """
 

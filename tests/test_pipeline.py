@@ -185,3 +185,17 @@ def test_sine_slope_is_the_derivative():
     turns = 61 * np.arange(128) / 128
     later = 0.7 * np.sin(2 * math.pi * (turns + 61 / 128 * step / 100e-9) + 0.2)
     assert np.allclose((later - voltage) / step, slope, rtol=1e-3, atol=1e3)
+
+
+def test_parameter_file_round_trip_and_bad_files():
+    model = stage1_with(gain=2.01, offset=0.003)
+    again = pipeline.from_dict(pipeline.to_dict(model))
+    assert np.array_equal(again.convert(INPUTS).codes, model.convert(INPUTS).codes)
+    values = pipeline.to_dict(model)
+    del values["stages"][3]["high"]
+    with pytest.raises(pipeline.ModelError):
+        pipeline.from_dict(values)
+    values = pipeline.to_dict(model)
+    values["stages"][0]["sets"][0]["gain"] = "two"
+    with pytest.raises(pipeline.ModelError):
+        pipeline.from_dict(values)
