@@ -7,8 +7,32 @@ The code is stepped from 0 to 15 at 1.8 V and 27 C, V(itest) is read across
 the 40.0 kohm board resistor against Vref, and the code whose ratio is nearest
 to 1 is kept. ib_s1 is then read with that code at the corner's supply, and at
 both ends of the temperature range.
+
+At test, the same choice is made from the tester's readings:
+
+    python3 -m model.trim --readings FILE
+
+FILE holds one line for each code from 0 to 15, in any order: the code in
+decimal, then V(itest) in volts, separated by white space. A # starts a
+comment that runs to the end of its line, and blank lines are skipped.
+
+    # V(itest), 1.8 V, 27 C
+    0   0.5712
+    1   0.6003
+    ...
+    15  1.0391
+
+A missing, repeated or out-of-range code, a field that is not a number, a
+reading that is not above zero and a line with more or fewer than two fields
+are refused.
+
+The picked code is printed with its ratio and the stage-1 bias current that
+it predicts, 20 uA times the ratio, since the itest mirror is 1:1 to ib_s1 by
+design. The prediction leaves out the mismatch of the two mirrors and the
+move from the trim supply to the working supply.
 """
 
+import argparse
 import math
 import os
 import re
@@ -50,7 +74,16 @@ def choose_code(ratios):
     for ratio in ratios:
         if not math.isfinite(ratio) or ratio <= 0:
             raise TrimError(f"ratio {ratio} is not a positive number")
-    return min(range(CODES), key=lambda code: (abs(ratios[code] - 1), code))
+    # Distances are rounded to 1e-12 so that readings which tie in decimal,
+    # such as 0.79 V and 0.81 V, also tie after the division by Vref.
+    return min(range(CODES), key=lambda code: (round(abs(ratios[code] - 1), 12), code))
+
+
+def pick(voltages):
+    """Picked code and its ratio from V(itest) at each code, in volts."""
+    ratios = [voltage / VREF for voltage in voltages]
+    code = choose_code(ratios)
+    return code, ratios[code]
 
 
 def percent_error(value, target):
@@ -171,9 +204,15 @@ def figures(readings):
     largest_step_pct is the largest change of itest from one code to the next,
     and range_codes the number of codes left beyond the picked one towards the
     nearer end of the DAC.
+
+    range_low_pct and range_high_pct are the ratios at codes 0 and 15 less 1,
+    the reach of the trim on this sample. range_margin_pct is the distance from
+    the target to the end of that reach on the side that corrects the untrimmed
+    error at the middle code, so it is negative when the error is not covered.
     """
-    ratios = [readings[f"itest_{code}"] / VREF for code in range(CODES)]
-    code = choose_code(ratios)
+    voltages = [readings[f"itest_{code}"] for code in range(CODES)]
+    ratios = [voltage / VREF for voltage in voltages]
+    code, _ = pick(voltages)
     trimmed = readings[f"ib_{code}"]
     at_trim = readings[f"ibtrim_{code}"]
     if not trimmed > 0 or not at_trim > 0:
@@ -190,10 +229,67 @@ def figures(readings):
         "supply_pct": percent_error(trimmed, at_trim),
         "largest_step_pct": 100 * max(steps),
         "range_codes": min(code, CODES - 1 - code),
+        "range_low_pct": 100 * (ratios[0] - 1),
+        "range_high_pct": 100 * (ratios[CODES - 1] - 1),
+        "range_margin_pct": range_margin(ratios),
     }
 
 
-def main():
+def range_margin(ratios):
+    """How far the trim reaches past the target on the side it must move to, %."""
+    if ratios[MIDDLE_CODE] >= 1:
+        return 100 * (1 - ratios[0])
+    return 100 * (ratios[CODES - 1] - 1)
+
+
+# ------------------------------------------------------------------------------
+# Tester readings
+# ------------------------------------------------------------------------------
+def parse_readings(text, source="readings"):
+    """V(itest) in volts for codes 0 to 15 from the text of a readings file."""
+    voltages = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{source}:{number}"
+        if len(fields) != 2:
+            raise TrimError(f"{where}: {len(fields)} fields, expected a code and a reading")
+        try:
+            code = int(fields[0], 10)
+        except ValueError:
+            raise TrimError(f"{where}: code {fields[0]!r} is not a decimal number") from None
+        if not 0 <= code < CODES:
+            raise TrimError(f"{where}: code {code} is outside 0 to {CODES - 1}")
+        try:
+            voltage = float(fields[1])
+        except ValueError:
+            raise TrimError(f"{where}: reading {fields[1]!r} is not a number") from None
+        if not math.isfinite(voltage) or voltage <= 0:
+            raise TrimError(f"{where}: reading {fields[1]} V is not a positive number")
+        if code in voltages:
+            raise TrimError(f"{where}: code {code} is read a second time")
+        voltages[code] = voltage
+    missing = [str(code) for code in range(CODES) if code not in voltages]
+    if missing:
+        raise TrimError(f"{source}: no reading for code {', '.join(missing)}")
+    return [voltages[code] for code in range(CODES)]
+
+
+def trim_readings(path):
+    """Print the code picked from a file of tester readings."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TrimError(f"cannot read {path}: {error}") from None
+    code, ratio = pick(parse_readings(text, str(path)))
+    print(f"picked code {code:04b} ({code}), V(itest)/Vref {ratio:.4f}")
+    print(f"predicted ib_s1 {1e6 * TARGET_A * ratio:.3f} uA (20 uA times the ratio, "
+          "from the 1:1 itest mirror; a prediction, not a reading)")
+
+
+def trim_bench():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -215,6 +311,20 @@ def main():
                  "largest_step_pct"):
         print(f"{name} = {result[name]:.4f}")
     print(f"range_codes = {result['range_codes']}")
+    for name in ("range_low_pct", "range_high_pct", "range_margin_pct"):
+        print(f"{name} = {result[name]:.4f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.trim",
+                                     description="Trim of the stage-1 bias current.")
+    parser.add_argument("--readings", metavar="FILE",
+                        help="pick the code from tester readings instead of simulating")
+    options = parser.parse_args(arguments)
+    if options.readings is None:
+        trim_bench()
+    else:
+        trim_readings(options.readings)
 
 
 if __name__ == "__main__":

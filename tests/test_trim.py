@@ -2,12 +2,15 @@
 # test_trim.py  code choice, percentages and readings of the trim
 # ==============================================================================
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from model.trim import (CODES, PREFIXES, TrimError, choose_code, code_bits, drift_percent,
-                        figures, parse_values, percent_error, trim_deck)
+                        figures, main, parse_readings, parse_values, percent_error, pick,
+                        trim_deck)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = [f"{prefix}_{code}" for prefix in PREFIXES for code in range(CODES)]
@@ -119,6 +122,22 @@ def test_range_codes_counts_towards_the_nearer_end_in_both_directions():
     assert figures(values)["code"] == 13 and figures(values)["range_codes"] == 2
 
 
+def test_trim_range_against_the_untrimmed_error_on_both_sides():
+    # the middle code reads 0.826 V, 3.25% high, so the trim must reach down
+    result = figures(readings())
+    assert result["range_low_pct"] == pytest.approx(100 * (0.57 / 0.8 - 1))
+    assert result["range_high_pct"] == pytest.approx(100 * (1.05 / 0.8 - 1))
+    assert result["range_margin_pct"] == pytest.approx(100 * (1 - 0.57 / 0.8))
+    values = readings()
+    for code in range(CODES):
+        values[f"itest_{code}"] = 0.5 + 0.032 * code
+    result = figures(values)
+    assert result["range_margin_pct"] == pytest.approx(100 * (0.98 / 0.8 - 1))
+    for code in range(CODES):
+        values[f"itest_{code}"] = 0.2 + 0.032 * code
+    assert figures(values)["range_margin_pct"] == pytest.approx(100 * (0.68 / 0.8 - 1))
+
+
 def test_figures_reports_magnitudes_of_errors():
     values = readings()
     values["ib_7"] = 21e-6
@@ -162,3 +181,96 @@ def test_trim_deck_steps_every_code_at_each_setting():
     # code 1000 at the trim supply drives trim3 alone
     code8 = deck.split('echo "itest_7')[1].split('echo "itest_8')[0]
     assert "alter vtrim3 dc=1.8" in code8 and "alter vtrim0 dc=0.0" in code8
+
+
+# ------------------------------------------------------------------------------
+# Tester readings
+# ------------------------------------------------------------------------------
+BAD_READINGS = ["missing", "duplicate", "text", "negative", "zero", "extra"]
+
+
+def readings_text(voltages):
+    return "".join(f"{code} {voltage}\n" for code, voltage in enumerate(voltages))
+
+
+def ramp(first=0.56, step=0.032):
+    return [first + step * code for code in range(CODES)]
+
+
+def test_readings_file_known_pick(capsys):
+    path = CASES / "trim_readings_good.txt"
+    voltages = parse_readings(path.read_text())
+    assert voltages[0] == pytest.approx(0.5543) and voltages[15] == pytest.approx(1.1524)
+    code, ratio = pick(voltages)
+    assert code == 6 and ratio == pytest.approx(0.992)
+    main(["--readings", str(path)])
+    printed = capsys.readouterr().out
+    assert "code 0110 (6)" in printed and "0.9920" in printed
+    assert "19.840 uA" in printed and "prediction" in printed
+
+
+def test_readings_in_any_line_order_give_the_same_pick():
+    lines = (CASES / "trim_readings_good.txt").read_text().splitlines()
+    assert pick(parse_readings("\n".join(reversed(lines))))[0] == 6
+
+
+@pytest.mark.parametrize("name", BAD_READINGS)
+def test_bad_readings_file_fails(name):
+    path = CASES / f"trim_readings_{name}.txt"
+    assert path.is_file()
+    with pytest.raises(TrimError):
+        parse_readings(path.read_text())
+    with pytest.raises(TrimError):
+        main(["--readings", str(path)])
+
+
+@pytest.mark.parametrize("name", BAD_READINGS)
+def test_bad_readings_file_exits_non_zero(name):
+    result = subprocess.run([sys.executable, "-m", "model.trim", "--readings",
+                             str(CASES / f"trim_readings_{name}.txt")],
+                            cwd=CASES.parent.parent, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("trim: ") and not result.stdout
+
+
+@pytest.mark.parametrize("line", ["16 0.8", "-1 0.8", "1.0 0.8", "0b11 0.8", "3 nan", "3 inf",
+                                  "3", "3 0.8 0.9"])
+def test_garbled_reading_lines_fail(line):
+    voltages = ramp()
+    text = readings_text(voltages).replace(f"3 {voltages[3]}", line)
+    with pytest.raises(TrimError):
+        parse_readings(text)
+
+
+def test_missing_readings_file_fails():
+    with pytest.raises(TrimError):
+        main(["--readings", str(CASES / "no_such_readings.txt")])
+
+
+def test_readings_comments_and_blank_lines_are_skipped():
+    text = "# header\n\n" + readings_text(ramp()).replace("\n", "  # note\n", 1)
+    assert parse_readings(text) == pytest.approx(ramp())
+
+
+def test_readings_tie_keeps_the_lower_code():
+    # 0.784 V and 0.816 V sit 2% either side of Vref
+    voltages = ramp()
+    voltages[7], voltages[8] = 0.784, 0.816
+    assert pick(parse_readings(readings_text(voltages)))[0] == 7
+    voltages[7], voltages[8] = 0.816, 0.784
+    assert pick(parse_readings(readings_text(voltages)))[0] == 7
+
+
+def test_unequal_readings_pick_the_nearer_in_both_orders():
+    voltages = ramp()
+    voltages[7], voltages[8] = 0.790, 0.812
+    assert pick(parse_readings(readings_text(voltages))) == (7, pytest.approx(0.9875))
+    voltages[7], voltages[8] = 0.788, 0.810
+    assert pick(parse_readings(readings_text(voltages))) == (8, pytest.approx(1.0125))
+
+
+def test_bench_and_readings_share_the_pick():
+    values = readings()
+    voltages = [values[f"itest_{code}"] for code in range(CODES)]
+    assert figures(values)["code"] == pick(voltages)[0]
+    assert pick(parse_readings(readings_text(voltages)))[0] == figures(values)["code"]
