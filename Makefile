@@ -156,3 +156,12 @@ SINE_CODES := $(BUILD)/signoff/alecs.sim.adc_sine/spec/adc_sine/tt/sine_codes.tx
 
 spectrum: sine
 	$(PYTHON) -m model.spectrum $(SINE_CODES) doc/spectrum_adc_sine.png
+
+# power of each block group at tt, for the datasheet
+.PHONY: power
+
+power: setup logic layout
+	mkdir -p $(BUILD)/power
+	signoff sim signoff/datasheet/datasheet.toml power_blocks --corner tt > $(BUILD)/power/power_blocks.log 2>&1 \
+	    || { tail -20 $(BUILD)/power/power_blocks.log; exit 1; }
+	grep -E "^power_blocks " $(BUILD)/power/power_blocks.log
