@@ -165,3 +165,12 @@ power: setup logic layout
 	signoff sim signoff/datasheet/datasheet.toml power_blocks --corner tt > $(BUILD)/power/power_blocks.log 2>&1 \
 	    || { tail -20 $(BUILD)/power/power_blocks.log; exit 1; }
 	grep -E "^power_blocks " $(BUILD)/power/power_blocks.log
+
+# ------------------------------------------------------------------------------
+# Area estimate
+# ------------------------------------------------------------------------------
+# area of the blocks not drawn yet, from their schematics, for the datasheet
+.PHONY: area
+
+area:
+	$(PYTHON) -m model.area
