@@ -82,7 +82,7 @@ pending is listed in ``signoff/pending`` and has not been run to a figure yet.
      - pd and reset enter the logic, are synchronised, and valid stays low
        until the pipeline has flushed.
      - ``logic_cosim_check``; ``adc_ramp`` takes the wake on valid codes;
-       the reset test is pending
+       the reset test of ``logic_bench`` (``logic_reset``)
    * - F10
      - Mismatch of the cross-coupled load can leave the gain low or negative.
      - minor
@@ -99,7 +99,7 @@ pending is listed in ``signoff/pending`` and has not been run to a figure yet.
      - opamp2 covers -1 dBFS but not full scale.
      - minor
      - The datasheet states the linear input range.
-     - ``opamp2_loop``; datasheet pending
+     - ``opamp2_loop``; datasheet, section 3
    * - F13
      - opamp1's swing budget had no margin over the full-scale residue.
      - minor
@@ -109,7 +109,7 @@ pending is listed in ``signoff/pending`` and has not been run to a figure yet.
      - The worst-corner error budget leaves the model about 1 dB over its row.
      - minor
      - Gain plus settling error of stages 2 to 6 below 0.3%.
-     - model pending
+     - ``model`` (``sndr_model`` at every corner with 3 samples)
 
 2. Findings of the second review
 --------------------------------
