@@ -236,3 +236,49 @@ samples on the extracted front end. The error spread from 0.005 mV to 2.14 mV,
 and one sample exceeded the 2 mV of the settling row, which CI judges without
 mismatch (1.66 mV). The sample was not yet traced to a device; it stands in
 the pending list.
+
+22. Comparator block run latched its first decision on a stale input
+--------------------------------------------------------------------
+
+The first model runs at ss_cold put the high comparator of stage 1 at the
+lower edge of its 64 mV search window in all three mismatch samples, and one
+ss_hot sample put a stage-3 comparator at the upper edge. The deck latched
+first on the state of the operating point, and moved the input to the level
+under test only 2.5 ns before the end of track, so neither decision was the
+one intended. The deck now tracks the full-scale input first, latches it, and
+moves the input to the level under test during that latch, as a residue
+does. The window was widened to 128 mV with ten steps. At tt the thresholds
+now read 1.75 mV lower after a high decision than after a low one.
+
+23. Stage-1 set gains traded against their DAC steps
+----------------------------------------------------
+
+With the front-end sine at 17 degrees, each sampling set saw inputs below
+the sub-ADC thresholds only near zero, so the fit of gain and DAC step was
+nearly singular: set B read 1.994 with a DAC step 0.6% low, against 2.014
+from ``stage1_gain``. The phase of the block run is now chosen where the
+condition number of all three fits is lowest (9 degrees, 55 against 87). The
+split between gain and DAC step of a set still moves by a few tenths of a
+percent with that choice, while the residue it predicts at the measured
+points stays within 0.2 mV rms. This is part of why the model reads about
+1 dB below the transistors at tt.
+
+24. Flow figures not read, and unconstrained asynchronous inputs
+----------------------------------------------------------------
+
+The first flow bench printed its figures with the bench name in front, and
+signoff read no figure; they are printed by bare name now. The flow's own
+check_setup then reported pd and reset without an input delay, because they
+had only a maximum delay. They are timed from clk with an input delay of 0
+and a 5 ns maximum delay to the synchroniser, and removal is not checked on
+them. A run with FLOW_HOME empty deleted the previous outputs before it
+failed; the script checks FLOW_HOME first.
+
+25. Trim tie decided by rounding
+--------------------------------
+
+Two readings 2% either side of Vref (0.784 V and 0.816 V) gave distances
+from 1 of 0.020000000000000018 and 0.019999999999999796 after the division,
+so the procedure would have kept the upper code against its stated rule of
+the lower code on a tie. The distance is rounded to 1e-12 before the
+comparison.
