@@ -83,6 +83,15 @@ loads. The noise figure is an estimate from .noise of each amplify network plus 
 | trim_range (own) | 4 codes or more | at least 2 codes | trim, tt, ss_hot, ff_hot (schematic) |
 | comparator_decisions (own) | 0 | 0 | comparator_flip, all four corners (schematic) |
 | stage_gain_error (own) | 0.23% to 0.58%, missed | at most 0.3% (printed) | stage_gain, all four corners (schematic) |
+| sndr_model | 46.57 dB to 48.77 dB | at least 46 dB | model, all four corners, 3 samples each (model) |
+| sndr_model_stretch | 46.57 dB, missed | at least 48 dB (stretch) | model, as above (model) |
+| model_noiseless | 47.35 dB | at least 47 dB (stretch) | model, tt (model, noise off) |
+| model_agreement_db (goal) | 1.15 dB | at most 1.5 dB | model against adc_sine, tt |
+| logic_bench | 0 failures | 0 | logic_bench, Icarus |
+| logic_reset | 0 unknown bits | 0 | logic_bench, Icarus |
+| logic_route | 0 violations | 0 | logic_flow, OpenROAD on sky130hd |
+| logic_slack_slow | 0.272 ns | at least 0 | logic_flow, slow library with 5% derate |
+| logic_slack_fast | 0.118 ns | at least 0 | logic_flow, fast library with 5% derate |
 
 The comparator thresholds (own rows, within 5 mV of nominal) lie within 2.1 mV at every corner, and the clock
 and logic checks report no failure. The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record. The
@@ -137,11 +146,52 @@ the residue swing is over its 0.3% budget at three corners. These are kept for t
 settling misses, the model rows, the logic bench and flow, the remaining planted faults and the datasheet stand
 in `signoff/pending`.
 
+### Model
+
+The behavioural model (`model/pipeline.py`) is the converter's equations: six 1.5-bit stages and the 2-bit
+flash, each stage with its gain, DAC step, offset, third-order term and settling (slewing, then one pole), the
+two sampling sets of stage 1 with their tracking skew, a threshold for every comparator after a low and after a
+high decision, and the input-referred noise estimate as seeded draws. The error correction of the logic is
+repeated in its arithmetic form. The bench `model` takes every parameter from short transistor runs at the
+corner and mismatch sample of its run (`model/blocks.py`): stage 1 and stage 2 convert a 7/16 fs sine through
+the extracted front end, every comparator's threshold is found by bisection after a full-scale decision of each
+sign, and the noise comes from the .noise estimate. It then prints `sndr_db` (-1 dBFS at 61/128 fs, 8 records
+of 128 samples, noise on) and `sndr_noiseless_db` (noise off, on the stimulus of `adc_sine`). A run takes
+about 2.5 CPU minutes.
+
+The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner (both from the
+CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2, whose gain reads 1.978 to 1.982
+against a DAC step of 0.798 V, about 0.8% apart. Scaling that gain up by 0.8% alone at tt brings the model to
+48.89 dB, so most of the model's shortfall against the transistors sits in that one fit (doc/failures.rst,
+note 23).
+
+MODEL_TABLE
+
+`make sweeps` runs the long records on the model of each corner (doc/model_sweeps.md, model only). At -1 dBFS
+the SNDR stays between 47.1 dB and 48.0 dB from 0.01 fs to 0.5 fs at every corner, the histogram DNL lies
+within -0.24 LSB to +0.14 LSB with no missing code, and the INL within 0.93 LSB. A Monte Carlo of 100 seeds
+at ff_hot, the worst corner of the model, which draws every stage gain and DAC step with 0.11% and every
+comparator threshold with 16.5 mV on top of that corner's block parameters, gives 44.76 dB at worst and 46.52 dB
+on average, with 21 of the 100 seeds below 46 dB. That spread is the model's, with the pessimism above; the
+transistors were not run over 100 samples.
+
+### Logic and flow
+
+The retime and error-correction logic (`logic/alecs_logic.sv`) has named ports, and a one-vector wrapper
+(`logic/alecs_logic_cosim.sv`) gives d_cosim the vectors it needs in the converter runs. The bench
+`logic_bench` runs two Icarus testbenches: a self-checking bench that drives the decision streams of the model
+for four stimuli (tests/cases/logic_vectors.txt, written by `make vectors`) and checks every code, the latency
+and valid, and a reset test that starts with every register unknown and applies reset and pd in every order
+against the clock (12,000 cases). `logic_flow` runs the kit's stock OpenROAD flow on sky130hd through routing
+(flow/), then times the routed block with the slow and the fast Liberty alone, each with its parasitics and a
+5% derate. The slow library of the kit stops at 100 C and 1.6 V (ss_100C_1v60), the nearest to the converter's
+125 C at 1.7 V. The block routes on an 80 um by 80 um die with 119 cells and 54 registers.
+
 ## 4. Tools
 
 The project needs ngspice with d_cosim and Icarus support, Icarus Verilog, Python 3 with numpy, scipy,
 matplotlib and pytest, and the SKY130 kit under `PDK_ROOT`. Magic, Netgen and KLayout draw and check the front
-end. Its sign-off is the `signoff` command of this machine, which judges every row of
+end, and OpenROAD with Yosys and the stock OpenROAD flow scripts under `FLOW_HOME` place and route the logic. Its sign-off is the `signoff` command of this machine, which judges every row of
 `signoff/alecs.limits.toml` and `signoff/frontend.limits.toml` (the copies of the locked limits) through
 `signoff/alecs.toml` and `signoff/frontend.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 Until then the rows that are not met stand in `signoff/pending`, each with its reason, and CI prints that
@@ -153,9 +203,10 @@ list.
 |---|---|
 | circuit/ | leaf blocks, then the levels subadc, stage1, stage, flash and the top level alecs |
 | bench/ | ngspice testbenches and the stimulus files |
-| logic/ | SystemVerilog of the retime and error correction |
-| model/ | measurement, stimulus, noise estimate and trim procedure in Python |
+| logic/ | SystemVerilog of the retime and error correction, its d_cosim wrapper and its two testbenches |
+| flow/ | OpenROAD flow configuration, constraints and the script that runs and times it |
+| model/ | measurement, stimulus, behavioural model and its block runs, noise estimate, trim procedure, area estimate |
 | layout/ | Magic Tcl that draws capshare and opamp1, and the script that renders their views |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list, the crossings |
 | tests/ | pytest tests, their cases, and planted faults |
-| doc/ | design review table, design failures, crossings, mismatch samples and layout views |
+| doc/ | datasheet, design review table, design failures, crossings, mismatch samples, model sweeps and plots |
