@@ -119,8 +119,8 @@ the end of amplify on a near-Nyquist sine, with the tracking of its input switch
 ## 5. Power
 
 The converter draws 2.91 mW at tt while converting the -1 dBFS sine (adc_sine, CI, extracted). The table
-below splits the power by block group from `make power` (bench power_blocks at tt, schematic front end
-blocks as configured, mid-scale DC input). The logic runs in d_cosim and draws no supply current in
+below splits the power by block group from `make power` (bench power_blocks at tt, extracted front end, the
+other blocks from their schematics, mid-scale DC input). The logic runs in d_cosim and draws no supply current in
 simulation, so it is not in the table.
 
 | Group | Power |
