@@ -260,8 +260,16 @@ from ``stage1_gain``. The phase of the block run is now chosen where the
 condition number of all three fits is lowest (9 degrees, 55 against 87). The
 split between gain and DAC step of a set still moves by a few tenths of a
 percent with that choice, while the residue it predicts at the measured
-points stays within 0.2 mV rms. This is part of why the model reads about
-1 dB below the transistors at tt.
+points stays within 0.2 mV rms.
+
+The model reads about 1 dB below the transistors at tt. Most of it is the
+stage-2 gain of the block run: where opamp1 drives stage 2, the stage-2
+output at the middle code is 1.980 times the stage-1 output, read where each
+next stage samples, against 0.32% of gain error that ``stage_gain`` reads
+from a 50 ohm source. The stage-1 output steps by about 0.8% of itself as
+stage 2 samples it. With the gain and DAC step of stages 2 to 6 scaled up
+by 0.8%, the noiseless model at tt reads 48.89 dB instead of 47.35 dB. The
+cause of the step is not traced yet; the model keeps the measured figure.
 
 24. Flow figures not read, and unconstrained asynchronous inputs
 ----------------------------------------------------------------

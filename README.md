@@ -160,10 +160,12 @@ of 128 samples, noise on) and `sndr_noiseless_db` (noise off, on the stimulus of
 about 2.5 CPU minutes.
 
 The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner (both from the
-CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2, whose gain reads 1.978 to 1.982
-against a DAC step of 0.798 V, about 0.8% apart. Scaling that gain up by 0.8% alone at tt brings the model to
-48.89 dB, so most of the model's shortfall against the transistors sits in that one fit (doc/failures.rst,
-note 23).
+CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2. In the block run, where opamp1
+drives stage 2, the stage-2 output is 1.980 times the stage-1 output at the middle code, read where each next
+stage samples, while `stage_gain`, driven from a 50 ohm source, reads a gain error of 0.32% at tt. Scaling the
+gain and DAC step of stages 2 to 6 up by 0.8% at tt brings the noiseless model from 47.35 dB to 48.89 dB, so
+most of the model's shortfall against the transistors sits in that difference, which is not traced yet
+(doc/failures.rst, note 23).
 
 MODEL_TABLE
 
