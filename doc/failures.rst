@@ -262,14 +262,16 @@ split between gain and DAC step of a set still moves by a few tenths of a
 percent with that choice, while the residue it predicts at the measured
 points stays within 0.2 mV rms.
 
-The model reads about 1 dB below the transistors at tt. Most of it is the
-stage-2 gain of the block run: where opamp1 drives stage 2, the stage-2
-output at the middle code is 1.980 times the stage-1 output, read where each
-next stage samples, against 0.32% of gain error that ``stage_gain`` reads
-from a 50 ohm source. The stage-1 output steps by about 0.8% of itself as
-stage 2 samples it. With the gain and DAC step of stages 2 to 6 scaled up
-by 0.8%, the noiseless model at tt reads 48.89 dB instead of 47.35 dB. The
-cause of the step is not traced yet; the model keeps the measured figure.
+The first model runs read about 1 dB below the transistors at tt, with a
+stage-2 gain of 1.978 against the 0.32% gain error that ``stage_gain``
+reads. The stage outputs were read as the next stage's early phase fell
+through 80% of vdd, which is inside the kick of that edge: the output steps
+by about 0.7% of itself within 0.3 ns there. Stage 2 was read with that kick
+on its input but, loaded by capacitors alone in the block run, without it on
+its output, so stages 3 to 6 lost 0.7% each in the model. Every output is now
+read 0.5 ns ahead of the next stage's edge. Stage 2 then reads 1.9941 (fit
+rms 0.024 mV instead of 0.081 mV), and the noiseless model at tt 48.85 dB
+instead of 47.35 dB, against 48.50 dB on the transistors.
 
 24. Flow figures not read, and unconstrained asynchronous inputs
 ----------------------------------------------------------------

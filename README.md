@@ -160,12 +160,9 @@ of 128 samples, noise on) and `sndr_noiseless_db` (noise off, on the stimulus of
 about 2.5 CPU minutes.
 
 The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner (both from the
-CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2. In the block run, where opamp1
-drives stage 2, the stage-2 output is 1.980 times the stage-1 output at the middle code, read where each next
-stage samples, while `stage_gain`, driven from a 50 ohm source, reads a gain error of 0.32% at tt. Scaling the
-gain and DAC step of stages 2 to 6 up by 0.8% at tt brings the noiseless model from 47.35 dB to 48.89 dB, so
-most of the model's shortfall against the transistors sits in that difference, which is not traced yet
-(doc/failures.rst, note 23).
+CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2. Every stage output is read 0.5 ns
+before the next stage's sampling edge, whose kick steps it by about 0.7% (doc/failures.rst, note 23), so the
+set gains here are lower than those of `stage1_gain`, which reads inside that kick.
 
 MODEL_TABLE
 
