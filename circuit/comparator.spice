@@ -7,16 +7,13 @@
 * track falls each pair of bottom plates is shorted, so only differences reach
 * the latch.
 *
-* The input capacitor is four square units. The reference capacitor is shaped
-* so that its edge-to-area ratio follows the units, which holds the ratio over
-* the MIM width corners: one unit at ratio 1/4, and at 1/2 a 1 um wide strip
-* of twice the area. Use ratio 1/4 or more.
+* Every capacitor is made of one 2 um square unit, the smallest side that the
+* kit's MIM allows. The kit shifts each edge by 0.15 um +-0.095 um over its
+* capacitor corners, and only equal units keep a ratio through that shift. The
+* input capacitor is four units and the reference capacitor 4*ratio units, so
+* ratio must be 1/4 or 1/2.
 .subckt comparator inp inn refp refn vcm track latch outp outn vdd vss ratio=0.25
-.param capu = 1.7
-.param capa = {capu+0.15}
-.param crwe = {max(1.15, capa*(4*ratio-2*sqrt(max(0, 4*ratio*ratio-ratio))))}
-.param crw  = {crwe-0.15}
-.param crl  = {4*ratio*capa*capa/crwe-0.15}
+.param capu = 2.0
 
 * track complement
 xtrackp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -25,7 +22,8 @@ xtrackn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
-* input capacitors, four 6.8 fF units a side
+* input capacitors, four 9.2 fF units a side (37 fF, 44 fF at the input
+* with the switches, at tt)
 xsip  inp  bip  track  trackb vdd vss tgate wn=0.6 wp=1.2
 xsin  inn  bin  track  trackb vdd vss tgate wn=0.6 wp=1.2
 xcip1 xp   bip  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
@@ -37,11 +35,13 @@ xcin2 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 xcin3 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 xcin4 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 
-* reference capacitors, crossed in track
+* Reference capacitors, crossed in track. The unit count follows ratio
+* through m, which shares one mismatch draw between the two units at ratio
+* 1/2, so that reference mismatches like a single unit.
 xsrp  refn brp  track  trackb vdd vss tgate wn=0.42 wp=0.84
 xsrn  refp brn  track  trackb vdd vss tgate wn=0.42 wp=0.84
-xcrp  xp   brp  sky130_fd_pr__cap_mim_m3_1 w={crw} l={crl}
-xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={crw} l={crl}
+xcrp  xp   brp  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu} m={4*ratio}
+xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu} m={4*ratio}
 
 * The shorted bottom plates float near vcm, where a low-threshold pfet
 * conducts better than the nfet at ss_cold. Charge injected into them moves
@@ -84,12 +84,20 @@ xeq   ap   latch an   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.12
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
-* Cross-coupled pair with a set pfet on each output. The set pfet on the
-* falling side of the latch overpowers the hold nfet of its output (1.18 V
-* against an inverter threshold of 0.75 V at ss_cold), and the pair then holds
-* both outputs statically through the reset.
-xsetp outp on   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
-xsetn outn op   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+* The latch nodes drive the hold through inverters. With the set devices on op
+* and on directly, the load of each node depended on the held decision, which
+* gave up to 1.6 mV of hysteresis at ff, -40 C.
+xbufp opx  op   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbupp opx  op   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xbufn onx  on   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbupn onx  on   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* Cross-coupled pair with a set nfet on each output. A 1 um set nfet
+* overpowers the 0.42 um keeper pfet at every corner, and the long hold nfets
+* let the other output rise early. The pair holds both outputs statically
+* through the reset.
+xsetp outp opx  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+xsetn outn onx  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 xkeep outp outn vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xkeen outn outp vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xholp outp outn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42
