@@ -80,9 +80,9 @@ xsets    vinp vinn vrefp vrefn vcm sump sumn outp outn dp dz dn
 xopamp   sumn sump outp outn vcm ib1 p1 p1b p2 p2b pdx pdxb vdd 0 opamp1
 
 * stage-2 sampling capacitors (200 fF) and its two comparators' inputs
-* (about 55 fF), one 255 fF MIM a side
-xloadp   outp     0      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-xloadn   outn     0      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+* (88 fF, 44 fF each by .ac in track), one 288 fF MIM a side
+xloadp   outp     0      sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+xloadn   outn     0      sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 .control
 save outp outn p2

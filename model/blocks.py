@@ -36,7 +36,7 @@ READ_FRACTION = 0.8
 # within 0.3 ns. Outputs are read 0.5 ns ahead of that edge, so that every
 # stage, the last included, is read the same way whatever loads it.
 READ_LEAD = 0.5e-9
-SEARCH_STEPS = 10
+SEARCH_STEPS = 9
 SEARCH_SPAN = 0.128
 PRIOR_LEVEL = 0.8
 
