@@ -292,3 +292,21 @@ from 1 of 0.020000000000000018 and 0.019999999999999796 after the division,
 so the procedure would have kept the upper code against its stated rule of
 the lower code on a tie. The distance is rounded to 1e-12 before the
 comparison.
+
+26. Comparator threshold 3 mV off at ff, 1.9 V, -40 C with high passives
+-------------------------------------------------------------------------
+
+``comparator_flip`` made 2 wrong decisions of 100 at that crossing, on inputs
+3 mV from the -Vref/2 threshold. Two effects added up. The set pfets of the
+static hold loaded the latch nodes with a capacitance that depended on the
+held decision, which gave the comparator about 1.6 mV of hysteresis towards
+its last decision. The 1.0 um by 5.8 um reference strip of ratio 1/2 matched
+two units in area and edge but not in corners, and the kit's MIM model grows
+every edge by 0.245 um at the high-capacitance corner, which moved the flash
+thresholds by -0.35%. The latch now drives the hold through two minimum
+inverters and set nfets, and every MIM is a 2 um unit: four input units, and
+one reference unit at ratio 1/4 or two at ratio 1/2 (one kit instance with
+m, whose two units share one mismatch draw, which overstates their
+mismatch). Every threshold now reads within 0.5 mV of nominal at the four
+corners and the six crossings, with no wrong decision. The comparator has 34
+transistors, and its input capacitance rose from 34.4 fF to 44.0 fF.
