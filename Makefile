@@ -53,6 +53,8 @@ views: layout
 # signoff run ends with SIGNOFF OPEN and exit 0 while every miss is on the
 # pending list, so the test target fails only on a miss that is not listed.
 PYTHON  := python3
+# cores that each signoff sim of the sweeps below may take
+JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup sine test unit signoff
@@ -91,7 +93,7 @@ crossings: setup logic layout
 	   echo "other blocks' schematics, at $(CROSSINGS)."; \
 	   echo "The crossings are defined in signoff/crossings/crossings.toml."; } > doc/crossings.md
 	@for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) \
+	    signoff sim -j $(JOBS) signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) \
 	        > $(BUILD)/crossings/$$bench.log 2>&1; \
 	    table=$(BUILD)/signoff/crossings.sim.$$bench/spec/table.md; \
 	    { echo; echo "## $$bench"; echo; \
@@ -117,7 +119,7 @@ mismatch: setup logic layout
 	   echo "and the other blocks' schematics. Each entry gives the bench, corner and sample count."; } > doc/mismatch.md
 	@for run in $(MISMATCH); do \
 	    bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
-	    signoff sim signoff/alecs.toml $$bench --corner $$corner --samples $$samples \
+	    signoff sim -j $(JOBS) signoff/alecs.toml $$bench --corner $$corner --samples $$samples \
 	        > $(BUILD)/mismatch/$$bench.log 2>&1; \
 	    { echo; echo "## $$bench, $$corner, $$samples samples"; echo; \
 	      grep -E "^$$bench |^row |: ngspice|error" $(BUILD)/mismatch/$$bench.log | sed 's/^/    /' \
@@ -143,7 +145,7 @@ flow:
 
 sweeps: setup logic layout
 	mkdir -p $(BUILD)/sweeps
-	signoff sim signoff/alecs.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	signoff sim -j $(JOBS) signoff/alecs.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
 	    > $(BUILD)/sweeps/model.log 2>&1 || { tail -20 $(BUILD)/sweeps/model.log; exit 1; }
 	$(PYTHON) -m model.sweeps
 

@@ -7,11 +7,17 @@ stage1_settling: stage-1 residue settling after a conversion of the opposite pol
 * reset, after a conversion of the other sign. The error is the output at the
 * end of the last amplify less the output of the same run with a ten times
 * slower clock.
+*
+* Both runs read the output 0.5 ns before p2e falls through mid-rail. On that
+* edge stage 2 takes its sample, and the output is kicked by several mV within
+* 0.1 ns, so a reading on the edge measures the kick and where each run's time
+* steps fall on it. Both runs use the same 0.2 ns step limit for that reason.
 .include bench/settling_drive.spice
 
 .param period  = 100n
 .param tclock  = 5n
 .csparam vmid   = {vdd/2}
+.csparam lead   = 0.5n
 
 * supplies, references, clock and bias
 .include bench/stage_harness.spice
@@ -50,8 +56,9 @@ if tend < 0
   echo "stage1_settling: no end of amplify found"
   quit 1
 end
+let tread = tend - lead
 let vfast = 0
-meas tran vfast find vout at=$&tend
+meas tran vfast find vout at=$&tread
 if abs(vfast) < 0.1
   echo "stage1_settling: no output at the end of amplify"
   quit 1
@@ -62,7 +69,7 @@ set tfast_text = "$&tend"
 * same run, clock ten times slower
 alterparam period=1u
 reset
-tran 0.5n 8.505u 0 1n
+tran 0.5n 8.505u 0 0.2n
 let vout = v(out1p) - v(out1n)
 let tend = -1
 meas tran tend when v(p2e)=$&vmid fall=last
@@ -70,8 +77,9 @@ if tend < 0
   echo "stage1_settling: no end of amplify found in the slow run"
   quit 1
 end
+let tread = tend - lead
 let vslow = 0
-meas tran vslow find vout at=$&tend
+meas tran vslow find vout at=$&tread
 if abs(vslow) < 0.7
   echo "stage1_settling: the slow run did not reach a full-scale output"
   quit 1
