@@ -310,3 +310,19 @@ m, whose two units share one mismatch draw, which overstates their
 mismatch). Every threshold now reads within 0.5 mV of nominal at the four
 corners and the six crossings, with no wrong decision. The comparator has 34
 transistors, and its input capacitance rose from 34.4 fF to 44.0 fF.
+
+27. Settling figure read inside the stage-2 sampling kick
+---------------------------------------------------------
+
+``stage1_settling`` at ss_cold read 1.66 mV, and 2.14 mV in one of 10
+mismatch samples (note 21). Probes of every sample showed no slow drift of
+the differential output, which stayed within 0.02 mV over the last 15 ns of
+amplify; only the output common mode was still moving. The bench read the
+output where p2e falls through mid-rail. On that edge stage 2 takes its
+sample, and the output moves by 3.6 mV to 5.3 mV at up to 68 mV/ns, so the
+figure was the difference of two readings on that slope, and the two runs
+had step limits of 0.2 ns and 1 ns. A shift of 4 ps in the reading moved
+it by 0.3 mV. Both runs now read the output 0.5 ns before the edge, with the
+same 0.2 ns step limit. The error reads 0.07 mV at ss_cold and 0.03 mV at
+ss_hot, and at most 0.37 mV over the same 10 samples in the probes. The same
+kick made the model's stage-2 gain read low (note 23).
