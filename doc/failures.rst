@@ -234,8 +234,8 @@ likely sources; the leakage was not yet split by block.
 ``make mismatch`` ran ``stage1_settling`` at ss_cold over 10 fixed-seed
 samples on the extracted front end. The error spread from 0.005 mV to 2.14 mV,
 and one sample exceeded the 2 mV of the settling row, which CI judges without
-mismatch (1.66 mV). The sample was not yet traced to a device; it stands in
-the pending list.
+mismatch (1.66 mV). The cause was the bench's reading instant, not a device
+(note 27).
 
 22. Comparator block run latched its first decision on a stale input
 --------------------------------------------------------------------
