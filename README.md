@@ -57,58 +57,67 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-Every figure below names the bench and corner that made it. Unless the table says otherwise it comes from the
-CI run of `signoff run` on a clean clone, with capshare and opamp1 simulated from their extracted layouts
-(Magic, capacitance only) and every other block from its schematic, with junction areas and estimated wire
-loads. The noise figure is an estimate from .noise of each amplify network plus kT/C, on the schematic.
+Every figure below names the bench and corner that made it. Unless the table says otherwise it comes from
+`signoff run` of `make test` on the final commit, with capshare and opamp1 simulated from their extracted
+layouts (Magic, capacitance only) and every other block from its schematic, with junction areas and estimated
+wire loads. The noise figure is an estimate from .noise of each amplify network plus kT/C. Model figures come
+from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner.
 
 | Row | Figure | Limit | Bench, corner |
 |---|---|---|---|
-| sine_sndr | 48.50 dB | at least 47 dB | adc_sine, tt |
-| sine_sndr_corners (own) | 48.08 dB to 49.03 dB | at least 46 dB | adc_sine, all four corners |
+| sine_sndr | 48.35 dB | at least 47 dB | adc_sine, tt |
+| sine_sndr_corners (own) | 47.96 dB to 49.03 dB | at least 46 dB | adc_sine, all four corners |
 | overrange (own) | 1 LSB | at most 1 LSB | adc_overrange, tt and ss_cold |
 | power | 2.91 mW | at most 14 mW | adc_sine, tt |
 | wake | 1.26 us to 1.46 us | at most 2 us | adc_ramp, all four corners |
 | ramp_linearity | 0 LSB | at most 1 LSB | adc_ramp, all four corners |
-| pd_current | 26.2 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
+| pd_current | 27.4 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
 | opamp1_gain | 62.77 dB to 64.01 dB | at least 60 dB | opamp1_loop, all four corners |
-| opamp1_stability | 77.5 deg to 88.7 deg | at least 60 deg | opamp1_loop, all four corners |
+| opamp1_stability | 77.3 deg to 88.6 deg | at least 60 deg | opamp1_loop, all four corners |
 | opamp1_cm_stability | 90.0 deg to 94.7 deg | at least 45 deg | opamp1_loop, all four corners |
-| opamp2_stability | 87.8 deg to 102.9 deg | at least 60 deg | opamp2_loop, all four corners |
-| settling | 1.66 mV, 1.52 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
-| frontend_settling | 0.007 mV, 0.19 mV | at most 2 mV | frontend_settling, ss_cold and ss_hot (front end alone) |
-| noise | 0.35 mV to 0.36 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C (schematic estimate) |
+| opamp2_stability | 88.0 deg to 103.7 deg | at least 60 deg | opamp2_loop, all four corners (schematic) |
+| opamp2_cm_stability | 88.8 deg to 91.6 deg | at least 45 deg | opamp2_loop, all four corners (schematic) |
+| settling | 0.071 mV, 0.028 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
+| frontend_settling | 0.016 mV, 0.21 mV | at most 2 mV | frontend_settling, ss_cold and ss_hot (front end alone) |
+| noise | 0.347 mV to 0.356 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C (estimate) |
 | bias_startup | 0.37 us to 0.64 us | at most 1 us | bias_startup, all four corners (schematic) |
 | bias_trim | 2.93% worst of 72 runs | at most 5% | trim, tt, ss_hot, ff_hot (schematic) |
 | trim_range (own) | 4 codes or more | at least 2 codes | trim, tt, ss_hot, ff_hot (schematic) |
 | comparator_decisions (own) | 0 | 0 | comparator_flip, all four corners (schematic) |
 | stage_gain_error (own) | 0.23% to 0.58%, missed | at most 0.3% (printed) | stage_gain, all four corners (schematic) |
-| sndr_model | 46.57 dB to 48.77 dB | at least 46 dB | model, all four corners, 3 samples each (model) |
-| sndr_model_stretch | 46.57 dB, missed | at least 48 dB (stretch) | model, as above (model) |
-| model_noiseless | 47.35 dB | at least 47 dB (stretch) | model, tt (model, noise off) |
-| model_agreement_db (goal) | 1.15 dB | at most 1.5 dB | model against adc_sine, tt |
+| sndr_model | 46.80 dB to 49.24 dB | at least 46 dB | model, all four corners, 3 samples each (model) |
+| sndr_model_stretch | 46.80 dB, missed at 4 of 12 | at least 48 dB (stretch) | model, as above (model) |
+| model_noiseless | 49.10 dB | at least 47 dB (stretch) | model, tt (model, noise off) |
+| model_agreement_db (goal) | 0.75 dB | at most 1.5 dB | model against adc_sine, tt |
 | logic_bench | 0 failures | 0 | logic_bench, Icarus |
 | logic_reset | 0 unknown bits | 0 | logic_bench, Icarus |
 | logic_route | 0 violations | 0 | logic_flow, OpenROAD on sky130hd |
 | logic_slack_slow | 0.272 ns | at least 0 | logic_flow, slow library with 5% derate |
 | logic_slack_fast | 0.118 ns | at least 0 | logic_flow, fast library with 5% derate |
 
-The comparator thresholds (own rows, within 5 mV of nominal) lie within 2.1 mV at every corner, and the clock
-and logic checks report no failure. The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record. The
-sampling instant moves with the corner (0.7 ns earlier at ss_cold than at tt), so codes are compared with the
-ideal quantiser at a fitted phase: `adc_overrange` fits it within 10 degrees of the stimulus phase.
+The comparator thresholds (own rows, within 5 mV of nominal) lie within 0.53 mV at every corner, and the
+clock and logic checks report no failure. The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record.
+The sampling instant moves with the corner (0.7 ns earlier at ss_cold than at tt), so codes are compared with
+the ideal quantiser at a fitted phase: `adc_overrange` fits it within 10 degrees of the stimulus phase.
 
-The drawn front end is signed off on its own by `signoff/frontend.toml` (SIGNOFF PASS in CI): zero DRC errors
-in the kit's KLayout deck and Magic's rules, an LVS match, and the planted layout fault caught by LVS. The table
-below gives its layout figures from that run.
+Four planted faults are [[fault]] entries, each a patch that the run applies to a copy: a Miller capacitor of
+opamp1 left floating in its layout script (caught by `opamp1_stability`), a missing unit capacitor in the stage
+2 to 6 MDAC (caught by `sndr_model`, whose model falls to about 30 dB), a stage-1 delay line of the logic one
+period short (caught by `logic_bench`), and a strap short in the capshare layout (caught by LVS in
+`signoff/frontend.toml`). Every one was caught in the run above.
+
+The drawn front end is signed off on its own by `signoff/frontend.toml` (SIGNOFF PASS): zero DRC errors in the
+kit's KLayout deck and Magic's rules, an LVS match, and the planted layout fault caught by LVS. The table below
+gives its layout figures from that run.
 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | capshare | 161.5 um x 143.0 um, 23,086 um^2 | 2,030 fF |
 | opamp1 | 49.4 um x 64.1 um, 3,168 um^2 | 528 fF |
 
-The stage-1 gain of each set was taken by `stage1_gain` at tt (DAC at the middle code, +-200 mV in, read where
-stage 2 samples). The parasitics across the sampling capacitors move the two sets apart by 0.3%.
+The stage-1 gain of each set was taken by `stage1_gain` at tt in the run of the drawn front end's landing
+(DAC at the middle code, +-200 mV in, read inside the kick of the stage-2 sampling edge). The parasitics
+across the sampling capacitors move the two sets apart by 0.3%.
 
 | Netlist | Set A | Set B | A against B |
 |---|---|---|---|
@@ -116,8 +125,9 @@ stage 2 samples). The parasitics across the sampling capacitors move the two set
 | extracted front end | 2.0056 | 2.0140 | -0.42% |
 
 The whole-converter runs were timed with one ngspice thread each, at tt, several runs sharing the 8-core
-machine. KLU gives the same 64 codes as Sparse 1.3 on adc_sine at tt (49.383 dB in both, on the schematic
-front end), so the converter runs use it; it is kept out of .noise.
+machine, before the comparator gained four transistors (1,319 now). KLU gives the same 64 codes as Sparse 1.3
+on adc_sine at tt (49.383 dB in both, on the schematic front end), so the converter runs use it; it is kept out
+of .noise. The model bench was timed alone at tt on the same machine.
 
 | Run | Solver, front end | Transistors | Simulated time | CPU minutes |
 |---|---|---|---|---|
@@ -126,25 +136,13 @@ front end), so the converter runs use it; it is kept out of .noise.
 | adc_sine, tt | KLU, extracted | 1,259 | 7.8 us | 12.5 |
 | adc_ramp, tt | KLU, extracted | 1,259 | 6.9 us | 10.4 |
 | adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | 7.5 |
+| model, tt (block runs and model) | KLU for the front end | stage 1, stage 2, 15 comparators | 2.2 us and 18 short runs | 2.4 |
 
-The converter holds 1,259 transistors against the plan's 1,200, which protected this CPU budget of 15 minutes a
-run. A whole CI run on a clean clone (`.ci/run`) took 19 minutes of wall time on the 8-core machine, with the
-sine at every corner and the over-range sine at two.
+The converter holds 1,319 transistors against the plan's 1,200. CI_TIME_SENTENCE
 
 Two sweeps run outside CI and write their results to doc/. `make crossings` runs each block's shorter benches
-at the crossings of the supply, temperature and passive ranges (doc/crossings.md). Every row holds there but
-one: `comparator_flip` makes 2 wrong decisions of 100 at ff, 1.9 V, -40 C with high passives, on inputs 3 mV
-from thresholds that sit up to 3 mV off at that crossing. `make mismatch` runs fixed-seed mismatch samples on
-the extracted front end (doc/mismatch.md). Over 30 samples at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and
-79.7 to 83.7 degrees of margin, and the comparators make 3 to 5 wrong decisions of 100 on those 3 mV inputs,
-which their offset explains. Over 10 samples at ss_cold the stage-1 settling error spreads from 0.005 mV to
-2.14 mV, one sample over the row, and the set A against set B gain of stage 1 spreads from -0.32% to -0.69%
-over 30 samples at tt. The comparator offset sigma from 30 fixed-seed samples of
-`comparator_threshold` (`signoff sim --samples 30`, run on the mended comparator before the drawn front end was
-wired in) is 10.2 mV to 16.5 mV at tt and ss_cold, over the plan's 10 mV, and the stage 2 to 6 gain error at
-the residue swing is over its 0.3% budget at three corners. These are kept for the model. The crossing and
-settling misses, the model rows, the logic bench and flow, the remaining planted faults and the datasheet stand
-in `signoff/pending`.
+at the crossings of the supply, temperature and passive ranges (doc/crossings.md). `make mismatch` runs
+fixed-seed mismatch samples on the extracted front end (doc/mismatch.md). SWEEP_SENTENCE
 
 ### Model
 
@@ -164,15 +162,26 @@ CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2. Every s
 before the next stage's sampling edge, whose kick steps it by about 0.7% (doc/failures.rst, note 23), so the
 set gains here are lower than those of `stage1_gain`, which reads inside that kick.
 
-MODEL_TABLE
+| Corner | adc_sine, transistors | Model, noise off | Model less transistors | Model, noise on, 61/128 fs |
+|---|---|---|---|---|
+| tt | 48.35 dB | 49.10 dB | +0.75 dB | 47.41 dB |
+| ss_cold | 49.03 dB | 49.27 dB | +0.24 dB | 48.03 dB |
+| ss_hot | 48.43 dB | 47.95 dB | -0.48 dB | 49.12 dB |
+| ff_hot | 47.96 dB | 48.33 dB | +0.37 dB | 46.89 dB |
+
+The model columns are from the model bench at each corner without mismatch, as `make sweeps` runs it; the tt
+figures equal those of the CI run. The 64-sample record swings by several dB with the sampling phase (Design
+review, section 1), so the two columns are compared on exactly the same stimulus, and the model carries the
+tracking skew of each set, which moves the phase it samples at by about 5 degrees.
 
 `make sweeps` runs the long records on the model of each corner (doc/model_sweeps.md, model only). At -1 dBFS
-the SNDR stays between 47.1 dB and 48.0 dB from 0.01 fs to 0.5 fs at every corner, the histogram DNL lies
-within -0.24 LSB to +0.14 LSB with no missing code, and the INL within 0.93 LSB. A Monte Carlo of 100 seeds
-at ff_hot, the worst corner of the model, which draws every stage gain and DAC step with 0.11% and every
-comparator threshold with 16.5 mV on top of that corner's block parameters, gives 44.76 dB at worst and 46.52 dB
-on average, with 21 of the 100 seeds below 46 dB. That spread is the model's, with the pessimism above; the
-transistors were not run over 100 samples.
+the SNDR stays between 47.4 dB and 48.5 dB from 0.01 fs to 0.5 fs at every corner, with ff_hot lowest. The
+histogram DNL lies within -0.33 LSB to +0.10 LSB with no missing code, and the INL within 0.63 LSB. A Monte
+Carlo of 100 seeds at ff_hot, the worst corner of the model, draws every stage gain and DAC step with 0.11% and
+every comparator threshold with 16.5 mV on top of that corner's block parameters. It gives 44.80 dB at worst
+and 46.78 dB on average, and 6 of the 100 seeds fall below 46 dB. The binding row holds over its 3
+transistor-derived samples at every corner, but this Monte Carlo shows a yield loss at ff_hot that the
+specification's row does not see; the transistors were not run over 100 samples.
 
 ### Logic and flow
 

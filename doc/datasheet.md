@@ -73,48 +73,55 @@ are from the CI run named in section 12.
 
 | Row | Figure | Limit | Corners | Source |
 |---|---|---|---|---|
-| sndr_model | 46.57 dB to 48.77 dB | at least 46 dB | all four, 3 mismatch samples each | model from extracted block runs, with noise |
-| sndr_model_stretch | 46.57 dB, missed at 10 of 12 runs | at least 48 dB (stretch) | all four, 3 samples | model |
-| model_noiseless | 47.35 dB | at least 47 dB | tt | model, noise off, adc_sine stimulus |
-| model agreement (goal) | 1.15 dB | at most 1.5 dB | tt | model against adc_sine |
-| sine_sndr | 48.50 dB | at least 47 dB | tt | extracted |
-| sine_sndr_corners (own) | 48.08 dB to 49.03 dB | at least 46 dB | all four | extracted |
+| sndr_model | 46.80 dB to 49.24 dB | at least 46 dB | all four, 3 mismatch samples each | model from extracted block runs, with noise |
+| sndr_model_stretch | 46.80 dB, missed at 4 of 12 runs | at least 48 dB (stretch) | all four, 3 samples | model |
+| model_noiseless | 49.10 dB | at least 47 dB | tt | model, noise off, adc_sine stimulus |
+| model agreement (goal) | 0.75 dB | at most 1.5 dB | tt | model against adc_sine |
+| sine_sndr | 48.35 dB | at least 47 dB | tt | extracted |
+| sine_sndr_corners (own) | 47.96 dB to 49.03 dB | at least 46 dB | all four | extracted |
 | overrange (own) | 1 LSB | at most 1 LSB | tt, ss_cold | extracted |
 | ramp_linearity | 0 LSB | at most 1 LSB | all four | extracted |
 | wake | 1.26 us to 1.46 us | at most 2 us | all four | extracted |
 | power | 2.91 mW | at most 14 mW | tt | extracted |
-| pd_current | 26.2 uA, missed | at most 10 uA (stretch) | ff_hot | extracted |
+| pd_current | 27.4 uA, missed | at most 10 uA (stretch) | ff_hot | extracted |
 | opamp1_gain | 62.77 dB to 64.01 dB | at least 60 dB | all four | extracted |
-| opamp1_stability | 77.5 deg to 88.7 deg | at least 60 deg | all four | extracted |
+| opamp1_stability | 77.3 deg to 88.6 deg | at least 60 deg | all four | extracted |
 | opamp1_cm_stability | 90.0 deg to 94.7 deg | at least 45 deg | all four | extracted |
-| opamp2_stability | 87.8 deg to 102.9 deg | at least 60 deg | all four | schematic |
-| settling | 1.66 mV, 1.52 mV | at most 2 mV | ss_cold, ss_hot | extracted |
-| frontend_settling | 0.007 mV, 0.19 mV | at most 2 mV | ss_cold, ss_hot | extracted, front end alone |
-| noise | 0.35 mV to 0.36 mV rms | at most 0.6 mV rms | all four at 125 C | estimate from .noise and kT/C |
+| opamp2_stability | 88.0 deg to 103.7 deg | at least 60 deg | all four | schematic |
+| opamp2_cm_stability | 88.8 deg to 91.6 deg | at least 45 deg | all four | schematic |
+| settling | 0.071 mV, 0.028 mV | at most 2 mV | ss_cold, ss_hot | extracted |
+| frontend_settling | 0.016 mV, 0.21 mV | at most 2 mV | ss_cold, ss_hot | extracted, front end alone |
+| noise | 0.347 mV to 0.356 mV rms | at most 0.6 mV rms | all four at 125 C | estimate from .noise and kT/C |
 | bias_startup | 0.37 us to 0.64 us | at most 1 us | all four | schematic |
 | bias_trim | 2.93%, worst of 72 runs | at most 5% | tt, ss_hot, ff_hot at 27 C, 1.7 V to 1.9 V, 8 samples | schematic |
-| trim_spread | up to 23.0% | at most 30% (stretch) | as bias_trim | schematic |
+| trim_spread | up to 23.5% | at most 30% (stretch) | as bias_trim | schematic |
+| trim_drift | 28.6% to 35.5% | printed | as bias_trim | schematic |
 | trim_range (own) | 4 codes or more | at least 2 codes | as bias_trim | schematic |
 | stage_gain_error (own) | 0.23% to 0.58%, missed | at most 0.3% (printed) | all four | schematic |
 | comparator_decisions (own) | 0 | 0 | all four | schematic |
-| thresholds (own, five rows) | within 2.1 mV of nominal | within 5 mV | all four | schematic |
+| thresholds (own, five rows) | within 0.53 mV of nominal | within 5 mV | all four | schematic |
 | logic_bench | 0 failures | 0 | one Icarus run | logic |
 | logic_reset | 0 unknown bits | 0 | one Icarus run | logic |
 | logic_route | 0 violations | 0 | one flow run | routed logic |
 | logic_slack_slow | 0.272 ns | at least 0 | ss, 100 C, 1.6 V library, 5% derate | routed logic |
 | logic_slack_fast | 0.118 ns | at least 0 | ff, -40 C, 1.95 V library, 5% derate | routed logic |
 
-The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record of `adc_sine`, so the transistors lose
-0.49 dB to it at tt. The model's block runs give the parameters in the table below at each corner without
-mismatch (run of `make sweeps`, which calls the model bench). The gain of each set is its closed-loop gain at
-the end of amplify on a near-Nyquist sine, with the tracking of its input switches in the skew term.
+The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record of `adc_sine`. The model's block runs give
+the parameters in the table below at each corner without mismatch (run of `make sweeps`, which calls the model
+bench). The gain of each set is its closed-loop gain at the end of amplify on a near-Nyquist sine, read 0.5 ns
+before the next stage samples, with the tracking of its input switches in a separate skew term.
 
-| Corner | Set A gain | Set B gain | Stages 2 to 6 gain | Model SNDR | Model SNDR, noise off |
-|---|---|---|---|---|---|
-| tt | 2.0093 | 2.0037 | 1.9782 | 47.01 dB | 47.35 dB |
-| ss_cold | 2.0112 | 2.0064 | 1.9797 | 47.52 dB | 48.54 dB |
-| ss_hot | 2.0056 | 1.9993 | 1.9810 | 48.51 dB | 47.57 dB |
-| ff_hot | 2.0003 | 1.9988 | 1.9823 | 46.65 dB | 47.85 dB |
+| Corner | Set A gain | Set B gain | Stages 2 to 6 gain | Model SNDR | Model SNDR, noise off | adc_sine |
+|---|---|---|---|---|---|---|
+| tt | 1.9955 | 1.9912 | 1.9941 | 47.41 dB | 49.10 dB | 48.35 dB |
+| ss_cold | 1.9988 | 1.9933 | 1.9944 | 48.03 dB | 49.27 dB | 49.03 dB |
+| ss_hot | 1.9935 | 1.9911 | 1.9912 | 49.12 dB | 47.95 dB | 48.43 dB |
+| ff_hot | 1.9924 | 1.9913 | 1.9904 | 46.89 dB | 48.33 dB | 47.96 dB |
+
+On the model, the SNDR at -1 dBFS stays between 47.4 dB and 48.5 dB from 0.01 fs to 0.5 fs at every corner, the
+DNL from a sine histogram lies within -0.33 LSB and +0.10 LSB with no missing code, and the INL within 0.63 LSB
+(doc/model_sweeps.md). A Monte Carlo of 100 seeds on the model at ff_hot gives 46.78 dB on average and 44.80 dB
+at worst, with 6 seeds below 46 dB (section 11).
 
 ## 5. Power
 
@@ -126,10 +133,10 @@ simulation, so it is not in the table.
 | Group | Power |
 |---|---|
 | stage 1 (capshare, opamp1, stage-1 sub-ADC) | 1.284 mW |
-| stages 2 to 6 and the flash | 1.311 mW |
+| stages 2 to 6 and the flash | 1.312 mW |
 | bias | 0.232 mW |
 | clock generator | 0.073 mW |
-| total | 2.899 mW |
+| total | 2.901 mW |
 
 ## 6. Timing and latency
 
@@ -151,7 +158,7 @@ release. The logic meets its timing with positive slack at both library corners 
 With pd high, the bias, the opamps and the phases are off, and every CMFB capacitor is held at its refresh
 targets so that the loops restart from their working charge. The wake time from the release of pd to the first
 valid code within 1 LSB of its settled value is 1.26 us to 1.46 us at the four corners (adc_ramp, CI,
-extracted), against 2 us. The supply current in power-down with the clock running is 26.2 uA at ff_hot, which
+extracted), against 2 us. The supply current in power-down with the clock running is 27.4 uA at ff_hot, which
 misses the 10 uA stretch row. The bias reaches 2% of its final current 0.37 us to 0.64 us after release
 (bias_startup, schematic).
 
@@ -170,11 +177,12 @@ to 1, the lower code on a tie. The readings file has one line per code, the code
 ```
 
 A missing, repeated or out-of-range code, a reading that is not a positive number, or a line with other than
-two fields stops the procedure with an error. The same pick runs in the trim bench of sign-off, where the 16
-codes span -22% to -44% below and +16% to +61% above the target (8 mismatch samples at tt, ss_hot and
-ff_hot, schematic, run of `signoff sim ... trim --samples 2`). That range covers the untrimmed error at the
-middle code with at least 15.5% to spare. After trim, the error is at most 2.93% (bias_trim, CI). The trimmed
-current rises by 28.6% to 34.4% from -40 C to 125 C, as the constant-gm bias intends.
+two fields stops the procedure with an error. The same pick runs in the trim bench of sign-off. In a run of
+`signoff sim signoff/alecs.toml trim --corner tt,ss_hot,ff_hot --samples 2` (schematic, 27 C, every supply) the
+16 codes reached 22% to 44% below and 16% to 61% above the target, which covered the untrimmed error at the
+middle code with at least 15.5% to spare. Over the 72 runs of CI (8 mismatch samples at each corner and supply)
+the untrimmed error reaches 23.5%, the trimmed error is at most 2.93%, and the trimmed current rises by 28.6% to
+35.5% from -40 C to 125 C (trim_drift, printed with no limit).
 
 ## 9. Area
 
@@ -189,16 +197,17 @@ capshare, whose switches are each drawn in their own guard ring between routing 
 | capshare | 23,086 um^2 (161.5 um x 143.0 um) | layout |
 | opamp1 | 3,168 um^2 (49.4 um x 64.1 um) | layout |
 | logic | 6,400 um^2 die (80 um x 80 um), 2,083 um^2 of 119 cells | OpenROAD flow, sky130hd |
-| stages 2 to 6 | 17,451 um^2 | estimate |
-| stage-1 sub-ADC and flash | 1,639 um^2 | estimate |
+| stages 2 to 6 | 17,984 um^2 | estimate |
+| stage-1 sub-ADC and flash | 1,946 um^2 | estimate |
 | bias | 6,381 um^2 | estimate |
 | clock generator | 1,510 um^2 | estimate |
 | reference decoupling, 3 x 20 pF | 38,938 um^2 | estimate |
-| total | about 98,600 um^2 | sum |
+| total | about 99,400 um^2 | sum |
 
 Applying the drawn blocks' own ratios to the undrawn ones instead raises the estimate of the undrawn parts
-from 65,900 um^2 to 102,200 um^2, so the macro should be planned at up to 135,000 um^2 until every block is
-drawn.
+from 66,800 um^2 to 106,100 um^2, so the macro should be planned at up to 140,000 um^2 until every block is
+drawn. The three decoupling capacitors are 100 um squares in the schematic, larger than the kit generator's
+largest MIM, and are counted as arrays of 25 um units.
 
 ## 10. Plots
 
@@ -221,16 +230,15 @@ The drawn front end (`make views`):
 
 ## 11. Open items
 
-The rows below are not met and stand in `signoff/pending`, each with its reason. The reference buffer and
-the sub-sampling mode are later work.
+Every binding row is met. The stretch rows and the figures below are not, and are printed by every CI run.
+The reference buffer and the sub-sampling mode are later work, and stand in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| pd_current (stretch) | 26.2 uA at ff_hot against 10 uA |
-| sndr_model_stretch (stretch) | 46.57 dB at worst against 48 dB |
+| pd_current (stretch) | 27.4 uA at ff_hot against 10 uA |
+| sndr_model_stretch (stretch) | 46.80 dB at worst against 48 dB |
 | stage_gain_error (own, printed) | 0.23% to 0.58% against 0.3% |
-| comparator at the ff, 1.9 V, -40 C crossing with high passives | 2 wrong decisions of 100 on 3 mV inputs |
-| stage-1 settling over mismatch at ss_cold | 2.14 mV in one of 10 samples |
+| model Monte Carlo at ff_hot | 6 of 100 seeds below 46 dB (model only, doc/model_sweeps.md) |
 
 ## 12. Runs
 
