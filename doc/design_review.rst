@@ -218,3 +218,28 @@ taken and the test or run that covers it; doc/failures.rst has a note on each.
      - Measured for the model: stage gain error at the residue swing, offset
        sigma from 30 fixed-seed samples.
      - ``stage_gain`` (``stage_gain_error``, printed); ``make mismatch``
+   * - R11
+     - comparator_flip made 2 wrong decisions of 100 at ff, 1.9 V, -40 C
+       with high passives: the hold loaded the latch by the held decision
+       (1.6 mV of hysteresis) and the ratio-1/2 reference strip lost its
+       ratio at the high-capacitance corner.
+     - minor
+     - Hold driven through inverters and set nfets; every MIM a 2 um unit,
+       reference ratios by unit count.
+     - ``comparator_flip`` and ``comparator_threshold`` by ``make crossings``
+       at the six crossings and in CI at every corner
+   * - R12
+     - stage1_settling read the output on the stage-2 sampling edge, whose
+       kick moves it by up to 5 mV within 0.1 ns, so one mismatch sample read
+       2.14 mV.
+     - minor
+     - Both runs read 0.5 ns ahead of that edge with one step limit.
+     - ``stage1_settling`` (``settling``) in CI; 10 samples by
+       ``make mismatch``
+   * - R13
+     - The model's stage-2 gain read 0.7% low because its input was read
+       inside the same kick and its output was not, so stages 3 to 6 each
+       lost 0.7% in the model.
+     - minor
+     - Every stage output read 0.5 ns ahead of the next stage's edge.
+     - ``model`` (``model_agreement_db``); ``tests/test_blocks.py``
