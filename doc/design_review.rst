@@ -242,4 +242,4 @@ taken and the test or run that covers it; doc/failures.rst has a note on each.
        lost 0.7% in the model.
      - minor
      - Every stage output read 0.5 ns ahead of the next stage's edge.
-     - ``model`` (``model_agreement_db``); ``tests/test_blocks.py``
+     - ``model`` in CI (``model_agreement_db``, 0.75 dB at tt)
