@@ -138,11 +138,23 @@ of .noise. The model bench was timed alone at tt on the same machine.
 | adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | 7.5 |
 | model, tt (block runs and model) | KLU for the front end | stage 1, stage 2, 15 comparators | 2.2 us and 18 short runs | 2.4 |
 
-The converter holds 1,319 transistors against the plan's 1,200. CI_TIME_SENTENCE
+The converter holds 1,319 transistors against the plan's 1,200. The sign-off run of `make test` behind the
+table above took 51 minutes of wall time on the 8-core machine, which other runs shared for part of it; the
+model bench and its fault add 28 runs of about 2.5 CPU minutes each to what the converter runs already cost.
 
 Two sweeps run outside CI and write their results to doc/. `make crossings` runs each block's shorter benches
 at the crossings of the supply, temperature and passive ranges (doc/crossings.md). `make mismatch` runs
-fixed-seed mismatch samples on the extracted front end (doc/mismatch.md). SWEEP_SENTENCE
+fixed-seed mismatch samples on the extracted front end (doc/mismatch.md). Every binding row holds at the
+crossings, and only the printed stage_gain_error reads more there (1.01% at ff, 1.7 V, 125 C). Over 30 samples
+at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and 79.4 to 83.5 degrees of margin, and the comparators make 1 to
+5 wrong decisions of 100 on the 3 mV inputs of `comparator_flip`, which their offset explains. Over 10 samples
+at ss_cold the stage-1 settling error stays between 0.001 mV and 0.28 mV, and the set A against set B gain of
+stage 1 spreads from -0.28% to -0.60% over 30 samples at tt. One of the 30 samples of `comparator_threshold`
+put the +Vref/2 flash comparator beyond the bench's 40 mV ramp, so that run gave no figure and no spread was
+printed. The comparator runs of the model bench in CI, with a 128 mV window, give the spread instead: over its
+12 mismatch samples of 15 comparators each, the offset sigma is 10.7 mV (the plan's budget is 10 mV), the
+largest offset 27.8 mV, and the hysteresis between a threshold after a high and after a low decision at most
+1.5 mV.
 
 ### Model
 

@@ -32,3 +32,140 @@ The crossings are defined in signoff/crossings/crossings.toml.
     opamp2_loop ss_rclow_cold: fdm=1.4068e+08, fcm=2.6756e+07, a0=56.364, pdm=-79.214, pcm=-88.518, dc_gain_db=56.364, phase_margin_deg=100.79, cm_phase_margin_deg=91.482
     opamp2_loop ff_rchigh_hot: fdm=6.6632e+07, fcm=1.7887e+07, a0=59.343, pdm=-91.077, pcm=-92.194, dc_gain_db=59.343, phase_margin_deg=88.923, cm_phase_margin_deg=87.806
     opamp2_loop ff_rchigh_cold: fdm=9.5503e+07, fcm=2.5639e+07, a0=62.73, pdm=-91.449, pcm=-91.899, dc_gain_db=62.73, phase_margin_deg=88.551, cm_phase_margin_deg=88.101
+
+## stage1_settling
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| stage-1 residue settling error at the end of amplify, full-scale step, differential, extracted | at most 2 | 0.9369 | mV | ff_lowv_hot | 0.0705 | 0.9369 | met on the schematic |
+
+    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79277, vslow=-0.7927, error_mv=0.0705
+    stage1_settling ff_lowv_hot: tend=8.0621e-07..8.0062e-06, vfast=-0.80253, vslow=-0.80159, error_mv=0.9369
+    stage1_settling ss_rclow_hot: tend=8.0641e-07..8.0064e-06, vfast=-0.80015, vslow=-0.79993, error_mv=0.2165
+    stage1_settling ss_rclow_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79227, vslow=-0.792, error_mv=0.2667
+    stage1_settling ff_rchigh_hot: tend=8.0611e-07..8.0061e-06, vfast=-0.80269, vslow=-0.80206, error_mv=0.6265
+    stage1_settling ff_rchigh_cold: tend=8.0602e-07..8.006e-06, vfast=-0.80302, vslow=-0.80321, error_mv=0.1893
+
+## stage_gain
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| closed-loop gain error of stages 2 to 6 at the end of amplify, +-450 mV differential output | at most 0.3 | 1.0055 | % | ff_lowv_hot | 0.224 | 1.0055 | missed on the schematic (stretch) |
+
+    stage_gain ss_cold: tcross=5.5632e-07..8.5062e-06, vat=-0.44896..0.44898, gain_error_pct=0.229, small_error_pct=0.265, static_error_pct=0.27026
+    stage_gain ff_lowv_hot: tcross=5.5592e-07..8.5056e-06, vat=-0.44586..0.44606, gain_error_pct=1.0055, small_error_pct=0.789, static_error_pct=0.8979
+    stage_gain ss_rclow_hot: tcross=5.5621e-07..8.5062e-06, vat=-0.44667..0.44665, gain_error_pct=0.742, small_error_pct=0.553, static_error_pct=0.77762
+    stage_gain ss_rclow_cold: tcross=5.5632e-07..8.5062e-06, vat=-0.44896..0.44894, gain_error_pct=0.24, small_error_pct=0.28, static_error_pct=0.26512
+    stage_gain ff_rchigh_hot: tcross=5.5589e-07..8.5056e-06, vat=-0.44838..0.44839, gain_error_pct=0.466, small_error_pct=0.4145, static_error_pct=0.35886
+    stage_gain ff_rchigh_cold: tcross=5.5575e-07..8.5059e-06, vat=-0.44899..0.449, gain_error_pct=0.224, small_error_pct=0.298, static_error_pct=0.44719
+    row stage_gain_error, missed on the schematic: 1.0055 % (at most 0.3) at ff_lowv_hot; 6 values from 0.224 to 1.0055, 3 outside
+
+## comparator_flip
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wrong decisions of the sub-ADC and flash comparators, each after a full-scale decision of the other sign | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+
+    comparator_flip ss_cold: decisions=100, errors=0, delay_ns=1.9009
+    comparator_flip ff_lowv_hot: decisions=100, errors=0, delay_ns=1.0131
+    comparator_flip ss_rclow_hot: decisions=100, errors=0, delay_ns=1.246
+    comparator_flip ss_rclow_cold: decisions=100, errors=0, delay_ns=1.9755
+    comparator_flip ff_rchigh_hot: decisions=100, errors=0, delay_ns=1.0814
+    comparator_flip ff_rchigh_cold: decisions=100, errors=0, delay_ns=1.087
+
+## comparator_threshold
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DC threshold of the +Vref/4 comparator of the sub-ADC, without mismatch | at least 195, at most 205 | 200.53 | mV | ss_rclow_cold | 199.53 | 200.53 | met on the schematic |
+| DC threshold of the -Vref/4 comparator of the sub-ADC, without mismatch | at least -205, at most -195 | -199.48 | mV | ss_rclow_hot | -200.48 | -199.48 | met on the schematic |
+| DC threshold of the +Vref/2 comparator of the flash, without mismatch | at least 395, at most 405 | 400.03 | mV | ss_rclow_cold | 400.02 | 400.03 | met on the schematic |
+| DC threshold of the middle comparator of the flash, without mismatch | at least -5, at most 5 | 0.029645 | mV | ss_rclow_cold | 0.020365 | 0.029645 | met on the schematic |
+| DC threshold of the -Vref/2 comparator of the flash, without mismatch | at least -405, at most -395 | -399.98 | mV | ss_rclow_cold | -399.98 | -399.98 | met on the schematic |
+
+    comparator_threshold ss_cold: hi=0.20103, lo=-0.19997, t3=0.40053, t2=0.0005288, t1=-0.39948, threshold_hi_mv=200.53, threshold_lo_mv=-200.47, threshold_f3_mv=400.02, threshold_f2_mv=0.028799, threshold_f1_mv=-399.98
+    comparator_threshold ff_lowv_hot: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052162, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.021619, threshold_f1_mv=-399.98
+    comparator_threshold ss_rclow_hot: hi=0.20003, lo=-0.19898, t3=0.40052, t2=0.00052357, t1=-0.39948, threshold_hi_mv=199.53, threshold_lo_mv=-199.48, threshold_f3_mv=400.02, threshold_f2_mv=0.023569, threshold_f1_mv=-399.98
+    comparator_threshold ss_rclow_cold: hi=0.20103, lo=-0.19997, t3=0.40053, t2=0.00052965, t1=-0.39947, threshold_hi_mv=200.53, threshold_lo_mv=-200.47, threshold_f3_mv=400.03, threshold_f2_mv=0.029645, threshold_f1_mv=-399.98
+    comparator_threshold ff_rchigh_hot: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052224, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.022241, threshold_f1_mv=-399.98
+    comparator_threshold ff_rchigh_cold: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052036, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.020365, threshold_f1_mv=-399.98
+
+## bias_startup
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| power-down release, every bias node discharged, to the stage-1 bias current within 2% of its final value | at most 1 | 0.64 | us | ss_cold | 0.41 | 0.64 | met on the schematic |
+
+    bias_startup ss_cold: ifa=1.5372e-05, ifb=1.5372e-05, wa=-1.5733e-08..1.5372e-05, wb=-3.4187e-08..1.5372e-05, rel=1.0005e-06, start_us=0.64
+    bias_startup ff_lowv_hot: ifa=2.8306e-05, ifb=2.8306e-05, wa=-3.0149e-08..2.8306e-05, wb=-4.8022e-08..2.8306e-05, rel=1.0005e-06, start_us=0.42
+    bias_startup ss_rclow_hot: ifa=2.8217e-05, ifb=2.8217e-05, wa=-8.9844e-09..2.8217e-05, wb=-2.8301e-08..2.8217e-05, rel=1.0005e-06, start_us=0.46
+    bias_startup ss_rclow_cold: ifa=2.1256e-05, ifb=2.1256e-05, wa=-1.2986e-08..2.1256e-05, wb=-3.4206e-08..2.1256e-05, rel=1.0005e-06, start_us=0.53
+    bias_startup ff_rchigh_hot: ifa=2.0905e-05, ifb=2.0905e-05, wa=-5.0764e-08..2.0905e-05, wb=-5.5859e-08..2.0905e-05, rel=1.0005e-06, start_us=0.41
+    bias_startup ff_rchigh_cold: ifa=1.4791e-05, ifb=1.4791e-05, wa=-1.5145e-08..1.4791e-05, wb=-4.0868e-08..1.4791e-05, rel=1.0005e-06, start_us=0.53
+
+## clockgen_check
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clock generator edges, gaps, early edges, ping-pong bit and power-down gating that fail their check | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+
+    clockgen_check ss_cold: failed_checks=0
+    clockgen_check ff_lowv_hot: failed_checks=0
+    clockgen_check ss_rclow_hot: failed_checks=0
+    clockgen_check ss_rclow_cold: failed_checks=0
+    clockgen_check ff_rchigh_hot: failed_checks=0
+    clockgen_check ff_rchigh_cold: failed_checks=0
+
+## logic_cosim_check
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| codes, valid and reset of the logic in d_cosim that fail their check | at most 0 | 0 |  | ss_cold | 0 | 0 | met |
+
+    logic_cosim_check ss_cold: failed_checks=0
+    logic_cosim_check ff_lowv_hot: failed_checks=0
+    logic_cosim_check ss_rclow_hot: failed_checks=0
+    logic_cosim_check ss_rclow_cold: failed_checks=0
+    logic_cosim_check ff_rchigh_hot: failed_checks=0
+    logic_cosim_check ff_rchigh_cold: failed_checks=0
+
+## trim
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| stage-1 bias current after trim, magnitude of its error against target | at most 5 | 3.2705 | % | ss_rclow_hot temp=27 vdd=1.9 sample 2 | 0.019 | 3.2705 | met on the schematic |
+| stage-1 bias current error before trim, at the middle code | at most 30 | 27.029 | % | ss_rclow_hot temp=27 vdd=1.9 sample 4 | 7.5385 | 27.029 | met on the schematic (stretch) |
+| stage-1 bias current change from -40 C to 125 C with the trimmed code | no limit | 29.05 | % | ss_cold temp=27 vdd=1.7 sample 1 | 28.609 | 35.494 | measured on the schematic (stretch) |
+| codes of the trim DAC left beyond the picked code towards the nearer end | at least 2 | 3 |  | ss_rclow_hot temp=27 vdd=1.7 sample 4 | 3 | 5 | met on the schematic |
+
+    trim ss_cold temp=27 vdd=1.7 mismatch: error_pct=0.077..1.5725(sigma 0.491), spread_pct=8.334..13.604(sigma 2.08), drift_pct=28.609..30.196(sigma 0.535), step_pct=-1.1808..1.7644(sigma 1.1), mirror_pct=-0.7078..0.7156(sigma 0.529), supply_pct=-0.5612..-0.4635(sigma 0.0314), largest_step_pct=4.0146..4.4576(sigma 0.135), range_codes=4..5(sigma 0.518), range_low_pct=-44.509..-41.58(sigma 1.2), range_high_pct=14.543..21.028(sigma 2.37), range_margin_pct=14.543..21.028(sigma 2.37)
+    trim ss_cold temp=27 vdd=1.8 mismatch: error_pct=0.408..1.253(sigma 0.313), spread_pct=7.915..13.124(sigma 2.07), drift_pct=28.83..30.41(sigma 0.534), step_pct=-1.1808..1.7644(sigma 1.1), mirror_pct=-0.7078..0.7156(sigma 0.529), supply_pct=0, largest_step_pct=4.0146..4.4576(sigma 0.135), range_codes=4..5(sigma 0.518), range_low_pct=-44.509..-41.58(sigma 1.2), range_high_pct=14.543..21.028(sigma 2.37), range_margin_pct=14.543..21.028(sigma 2.37)
+    trim ss_cold temp=27 vdd=1.9 mismatch: error_pct=0.046..1.7205(sigma 0.643), spread_pct=7.5385..12.691(sigma 2.06), drift_pct=29.055..30.631(sigma 0.533), step_pct=-1.1808..1.7644(sigma 1.1), mirror_pct=-0.7078..0.7156(sigma 0.529), supply_pct=0.4157..0.5056(sigma 0.0291), largest_step_pct=4.0146..4.4576(sigma 0.135), range_codes=4..5(sigma 0.518), range_low_pct=-44.509..-41.58(sigma 1.2), range_high_pct=14.543..21.028(sigma 2.37), range_margin_pct=14.543..21.028(sigma 2.37)
+    trim ff_lowv_hot temp=27 vdd=1.7 mismatch: error_pct=0.183..2.926(sigma 0.942), spread_pct=16.751..22.738(sigma 2.47), drift_pct=33.425..35.087(sigma 0.566), step_pct=-2.3815..1.8346(sigma 1.5), mirror_pct=-0.7032..0.721(sigma 0.531), supply_pct=-0.364..-0.3008(sigma 0.0205), largest_step_pct=5.3506..5.9184(sigma 0.168), range_codes=4..5(sigma 0.518), range_low_pct=-25.122..-21.706(sigma 1.44), range_high_pct=53.524..61.516(sigma 2.88), range_margin_pct=21.706..25.122(sigma 1.44)
+    trim ff_lowv_hot temp=27 vdd=1.8 mismatch: error_pct=0.5105..2.6275(sigma 0.721), spread_pct=17.195..23.137(sigma 2.46), drift_pct=33.633..35.293(sigma 0.563), step_pct=-2.3815..1.8346(sigma 1.5), mirror_pct=-0.7032..0.721(sigma 0.531), supply_pct=0, largest_step_pct=5.3506..5.9184(sigma 0.168), range_codes=4..5(sigma 0.518), range_low_pct=-25.122..-21.706(sigma 1.44), range_high_pct=53.524..61.516(sigma 2.88), range_margin_pct=21.706..25.122(sigma 1.44)
+    trim ff_lowv_hot temp=27 vdd=1.9 mismatch: error_pct=0.356..2.3625(sigma 0.621), spread_pct=17.587..23.492(sigma 2.46), drift_pct=33.834..35.494(sigma 0.561), step_pct=-2.3815..1.8346(sigma 1.5), mirror_pct=-0.7032..0.721(sigma 0.531), supply_pct=0.2671..0.3245(sigma 0.0187), largest_step_pct=5.3506..5.9184(sigma 0.168), range_codes=4..5(sigma 0.518), range_low_pct=-25.122..-21.706(sigma 1.44), range_high_pct=53.524..61.516(sigma 2.88), range_margin_pct=21.706..25.122(sigma 1.44)
+    trim ss_rclow_hot temp=27 vdd=1.7 mismatch: error_pct=0.4475..3.019(sigma 0.999), spread_pct=18.519..25.902(sigma 2.82), drift_pct=28.983..31.123(sigma 0.672), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=-0.5726..-0.4664(sigma 0.0334), largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ss_rclow_hot temp=27 vdd=1.8 mismatch: error_pct=0.019..2.79(sigma 1.05), spread_pct=19.204..26.492(sigma 2.8), drift_pct=29.196..31.328(sigma 0.671), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=0, largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ss_rclow_hot temp=27 vdd=1.9 mismatch: error_pct=0.4195..3.2705(sigma 0.939), spread_pct=19.823..27.029(sigma 2.79), drift_pct=29.416..31.54(sigma 0.67), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=0.4185..0.5167(sigma 0.0311), largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ss_rclow_cold temp=27 vdd=1.7 mismatch: error_pct=0.4475..3.019(sigma 0.999), spread_pct=18.519..25.902(sigma 2.82), drift_pct=28.983..31.123(sigma 0.672), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=-0.5726..-0.4664(sigma 0.0334), largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ss_rclow_cold temp=27 vdd=1.8 mismatch: error_pct=0.019..2.79(sigma 1.05), spread_pct=19.204..26.492(sigma 2.8), drift_pct=29.196..31.328(sigma 0.671), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=0, largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ss_rclow_cold temp=27 vdd=1.9 mismatch: error_pct=0.4195..3.2705(sigma 0.939), spread_pct=19.823..27.029(sigma 2.79), drift_pct=29.416..31.54(sigma 0.67), step_pct=-2.3163..2.3531(sigma 1.89), mirror_pct=-0.7121..0.71(sigma 0.529), supply_pct=0.4185..0.5167(sigma 0.0311), largest_step_pct=5.4445..6.012(sigma 0.178), range_codes=3..4(sigma 0.354), range_low_pct=-23.475..-19.261(sigma 1.65), range_high_pct=56.796..65.642(sigma 3.23), range_margin_pct=19.261..23.475(sigma 1.65)
+    trim ff_rchigh_hot temp=27 vdd=1.7 mismatch: error_pct=0.175..1.8295(sigma 0.602), spread_pct=10.925..15.202(sigma 1.83), drift_pct=32.988..34.816(sigma 0.61), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=-0.3993..-0.3325(sigma 0.021), largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+    trim ff_rchigh_hot temp=27 vdd=1.8 mismatch: error_pct=0.558..1.65(sigma 0.422), spread_pct=10.636..14.893(sigma 1.83), drift_pct=33.173..35.012(sigma 0.611), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=0, largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+    trim ff_rchigh_hot temp=27 vdd=1.9 mismatch: error_pct=0.6205..1.9675(sigma 0.439), spread_pct=10.379..14.643(sigma 1.83), drift_pct=33.354..35.203(sigma 0.612), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=0.2944..0.3542(sigma 0.0192), largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+    trim ff_rchigh_cold temp=27 vdd=1.7 mismatch: error_pct=0.175..1.8295(sigma 0.602), spread_pct=10.925..15.202(sigma 1.83), drift_pct=32.988..34.816(sigma 0.61), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=-0.3993..-0.3325(sigma 0.021), largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+    trim ff_rchigh_cold temp=27 vdd=1.8 mismatch: error_pct=0.558..1.65(sigma 0.422), spread_pct=10.636..14.893(sigma 1.83), drift_pct=33.173..35.012(sigma 0.611), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=0, largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+    trim ff_rchigh_cold temp=27 vdd=1.9 mismatch: error_pct=0.6205..1.9675(sigma 0.439), spread_pct=10.379..14.643(sigma 1.83), drift_pct=33.354..35.203(sigma 0.612), step_pct=-1.2526..1.4345(sigma 0.965), mirror_pct=-0.7064..0.7146(sigma 0.53), supply_pct=0.2944..0.3542(sigma 0.0192), largest_step_pct=3.9244..4.3722(sigma 0.13), range_codes=3..4(sigma 0.518), range_low_pct=-45.925..-43.468(sigma 1.05), range_high_pct=11.681..17.578(sigma 2.12), range_margin_pct=11.681..17.578(sigma 2.12)
+
+## noise
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred thermal noise at 125 C, estimate from .noise of each phase and kT/C | at most 0.6 | 0.3674 | mV rms | ss_rclow_hot temp=125 | 0.3371 | 0.3674 | met on the schematic |
+
+    noise ss_cold temp=125: input_rms_mv=0.3467
+    noise ff_lowv_hot temp=125: input_rms_mv=0.3588
+    noise ss_rclow_hot temp=125: input_rms_mv=0.3674
+    noise ss_rclow_cold temp=125: input_rms_mv=0.3674
+    noise ff_rchigh_hot temp=125: input_rms_mv=0.3371
+    noise ff_rchigh_cold temp=125: input_rms_mv=0.3371

@@ -10,3 +10,29 @@ and the other blocks' schematics. Each entry gives the bench, corner and sample 
     row opamp1_gain, met on the schematic: 64.0104 dB (at least 60) at tt
     row opamp1_stability, met on the schematic: 81.5681 deg (at least 60) at tt
     row opamp1_cm_stability, met on the schematic: 94.6749 deg (at least 45) at tt
+
+## comparator_threshold, tt, 30 samples
+
+    comparator_threshold tt: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052146, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.021462, threshold_f1_mv=-399.98
+    comparator_threshold tt mismatch: 1 of 30 runs failed: ngspice: error: a threshold measure did not run; see build/signoff/alecs.sim.comparator_threshold/spec/comparator_threshold/tt_sample_13/run.log
+    row threshold_high, met on the schematic: 200.52 mV (at least 195, at most 205) at tt
+    row threshold_low, met on the schematic: -200.478 mV (at least -205, at most -195) at tt
+    row threshold_flash_high, met on the schematic: 400.02 mV (at least 395, at most 405) at tt
+    row threshold_flash_middle, met on the schematic: 0.0214625 mV (at least -5, at most 5) at tt
+    row threshold_flash_low, met on the schematic: -399.98 mV (at least -405, at most -395) at tt
+
+## comparator_flip, tt, 30 samples
+
+    comparator_flip tt: decisions=100, errors=0, delay_ns=1.13
+    comparator_flip tt mismatch: decisions=100, errors=1..5(sigma 0.907), delay_ns=0.948..1.4302(sigma 0.138)
+    row comparator_decisions, met on the schematic: 0 (at most 0) at tt
+
+## stage1_settling, ss_cold, 10 samples
+
+    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79277, vslow=-0.7927, error_mv=0.0705
+    stage1_settling ss_cold mismatch: tend=8.0634e-07..8.0064e-06(sigma 3.69e-06), vfast=-0.80469..-0.77671(sigma 0.00991), vslow=-0.80469..-0.7767(sigma 0.00994), error_mv=0.0011..0.2845(sigma 0.0917)
+    row settling, met on the schematic: 0.0705 mV (at most 2) at ss_cold
+
+## stage1_gain, tt, 30 samples
+
+    stage1_gain tt mismatch: tcross=1.4062e-06..1.7062e-06(sigma 1.12e-07), vat=-0.41593..0.4175(sigma 0.404), pp12=-5.4465e-05..4.9222e-05(sigma 2.66e-05), gain_a=2.0019..2.0096(sigma 0.00204), gain_b=2.0109..2.0186(sigma 0.00226), mismatch_pct=-0.59766..-0.27622(sigma 0.0603)
