@@ -169,8 +169,8 @@ sign, and the noise comes from the .noise estimate. It then prints `sndr_db` (-1
 of 128 samples, noise on) and `sndr_noiseless_db` (noise off, on the stimulus of `adc_sine`). A run takes
 about 2.5 CPU minutes.
 
-The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner (both from the
-CI run, without mismatch). Stages 2 to 6 take the parameters of stage 2. Every stage output is read 0.5 ns
+The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner, both without
+mismatch. Stages 2 to 6 take the parameters of stage 2. Every stage output is read 0.5 ns
 before the next stage's sampling edge, whose kick steps it by about 0.7% (doc/failures.rst, note 23), so the
 set gains here are lower than those of `stage1_gain`, which reads inside that kick.
 
@@ -181,8 +181,8 @@ set gains here are lower than those of `stage1_gain`, which reads inside that ki
 | ss_hot | 48.43 dB | 47.95 dB | -0.48 dB | 49.12 dB |
 | ff_hot | 47.96 dB | 48.33 dB | +0.37 dB | 46.89 dB |
 
-The model columns are from the model bench at each corner without mismatch, as `make sweeps` runs it; the tt
-figures equal those of the CI run. The 64-sample record swings by several dB with the sampling phase (Design
+The adc_sine column is from the sign-off run, and the model columns are from the model bench at each corner
+as `make sweeps` runs it; at tt the model's figures equal those of the sign-off run. The 64-sample record swings by several dB with the sampling phase (Design
 review, section 1), so the two columns are compared on exactly the same stimulus, and the model carries the
 tracking skew of each set, which moves the phase it samples at by about 5 degrees.
 
@@ -190,7 +190,9 @@ tracking skew of each set, which moves the phase it samples at by about 5 degree
 the SNDR stays between 47.4 dB and 48.5 dB from 0.01 fs to 0.5 fs at every corner, with ff_hot lowest. The
 histogram DNL lies within -0.33 LSB to +0.10 LSB with no missing code, and the INL within 0.63 LSB. A Monte
 Carlo of 100 seeds at ff_hot, the worst corner of the model, draws every stage gain and DAC step with 0.11% and
-every comparator threshold with 16.5 mV on top of that corner's block parameters. It gives 44.80 dB at worst
+every comparator threshold with 16.5 mV on top of that corner's block parameters. The 16.5 mV is the largest
+offset sigma measured on the comparator before its mending; the mended one reads 10.7 mV (below), so the
+offsets of this Monte Carlo are pessimistic. It gives 44.80 dB at worst
 and 46.78 dB on average, and 6 of the 100 seeds fall below 46 dB. The binding row holds over its 3
 transistor-derived samples at every corner, but this Monte Carlo shows a yield loss at ff_hot that the
 specification's row does not see; the transistors were not run over 100 samples.

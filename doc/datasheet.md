@@ -120,8 +120,9 @@ before the next stage samples, with the tracking of its input switches in a sepa
 
 On the model, the SNDR at -1 dBFS stays between 47.4 dB and 48.5 dB from 0.01 fs to 0.5 fs at every corner, the
 DNL from a sine histogram lies within -0.33 LSB and +0.10 LSB with no missing code, and the INL within 0.63 LSB
-(doc/model_sweeps.md). A Monte Carlo of 100 seeds on the model at ff_hot gives 46.78 dB on average and 44.80 dB
-at worst, with 6 seeds below 46 dB (section 11).
+(doc/model_sweeps.md). A Monte Carlo of 100 seeds on the model at ff_hot, with 0.11% of spread on every stage gain and
+DAC step and 16.5 mV on every comparator threshold (more than the 10.7 mV that the model's comparator runs
+read), gives 46.78 dB on average and 44.80 dB at worst, with 6 seeds below 46 dB (section 11).
 
 ## 5. Power
 
