@@ -17,7 +17,7 @@ stage1_settling: stage-1 residue settling after a conversion of the opposite pol
 .param period  = 100n
 .param tclock  = 5n
 .csparam vmid   = {vdd/2}
-.csparam lead   = 0.5n
+.csparam ahead  = 0.5n
 
 * supplies, references, clock and bias
 .include bench/stage_harness.spice
@@ -56,7 +56,7 @@ if tend < 0
   echo "stage1_settling: no end of amplify found"
   quit 1
 end
-let tread = tend - lead
+let tread = tend - ahead
 let vfast = 0
 meas tran vfast find vout at=$&tread
 if abs(vfast) < 0.1
@@ -77,7 +77,7 @@ if tend < 0
   echo "stage1_settling: no end of amplify found in the slow run"
   quit 1
 end
-let tread = tend - lead
+let tread = tend - ahead
 let vslow = 0
 meas tran vslow find vout at=$&tread
 if abs(vslow) < 0.7

@@ -35,7 +35,7 @@ READ_FRACTION = 0.8
 # The next stage's sampling edge kicks a stage output by about 0.7% of itself
 # within 0.3 ns. Outputs are read 0.5 ns ahead of that edge, so that every
 # stage, the last included, is read the same way whatever loads it.
-READ_LEAD = 0.5e-9
+READ_AHEAD = 0.5e-9
 SEARCH_STEPS = 9
 SEARCH_SPAN = 0.128
 PRIOR_LEVEL = 0.8
@@ -269,7 +269,7 @@ def frontend_parameters(waveform, vdd):
     p2_rise = rising_edges(time, columns["v(p2)"], middle)
     p2e_fall = falling_edges(time, columns["v(p2e)"], level)
     amplify_start = np.array([_next(p2_rise, instant + PERIOD / 2 - 10e-9) for instant in instants])
-    amplify_end = np.array([_next(p2e_fall, start) for start in amplify_start]) - READ_LEAD
+    amplify_end = np.array([_next(p2e_fall, start) for start in amplify_start]) - READ_AHEAD
     out1 = columns["out1"]
     starts1 = at(time, out1, amplify_start)
     reached1 = at(time, out1, amplify_end)
@@ -297,7 +297,7 @@ def frontend_parameters(waveform, vdd):
     p1_rise = rising_edges(time, columns["v(p1)"], middle)
     p1e_fall = falling_edges(time, columns["v(p1e)"], level)
     amplify2_start = np.array([_next(p1_rise, end) for end in amplify_end])
-    amplify2_end = np.array([_next(p1e_fall, start) for start in amplify2_start]) - READ_LEAD
+    amplify2_end = np.array([_next(p1e_fall, start) for start in amplify2_start]) - READ_AHEAD
     out2 = columns["out2"]
     decide2 = np.array([_decision(time, columns, "v(c2h)", "v(c2l)", start + PERIOD / 4, middle)
                         for start in amplify2_start])
