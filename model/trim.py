@@ -4,8 +4,8 @@
 """Trim of the stage-1 bias current, as done at test.
 
 The code is stepped from 0 to 15 at 1.8 V and 27 C, V(itest) is read across
-the 40.0 kohm board resistor against Vref, and the code whose ratio is nearest
-to 1 is kept. ib_s1 is then read with that code at the corner's supply, and at
+the 40.0 kohm board resistor against the tester's own precision 0.8 V, and the
+code whose ratio is nearest to 1 is kept. ib_s1 is then read with that code at the corner's supply, and at
 both ends of the temperature range.
 
 At test, the same choice is made from the tester's readings:
@@ -46,7 +46,9 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 COLD_TEMP = -40.0
 HOT_TEMP = 125.0
-VREF = 0.8
+# The tester's own precision reference. The on-chip Vref is not used, because
+# its 1% tolerance would add to the trim error of the 5% row.
+TESTER_REFERENCE_V = 0.8
 TEST_RESISTOR = 40.0e3
 TARGET_A = 20e-6
 CODES = 16
@@ -68,20 +70,20 @@ def code_bits(code):
 
 
 def choose_code(ratios):
-    """Index of the ratio V(itest)/Vref nearest to 1; a tie keeps the lower code."""
+    """Index of the ratio V(itest)/0.8 V nearest to 1; a tie keeps the lower code."""
     if len(ratios) != CODES:
         raise TrimError(f"expected {CODES} ratios, got {len(ratios)}")
     for ratio in ratios:
         if not math.isfinite(ratio) or ratio <= 0:
             raise TrimError(f"ratio {ratio} is not a positive number")
     # Distances are rounded to 1e-12 so that readings which tie in decimal,
-    # such as 0.79 V and 0.81 V, also tie after the division by Vref.
+    # such as 0.79 V and 0.81 V, also tie after the division by 0.8 V.
     return min(range(CODES), key=lambda code: (round(abs(ratios[code] - 1), 12), code))
 
 
 def pick(voltages):
     """Picked code and its ratio from V(itest) at each code, in volts."""
-    ratios = [voltage / VREF for voltage in voltages]
+    ratios = [voltage / TESTER_REFERENCE_V for voltage in voltages]
     code = choose_code(ratios)
     return code, ratios[code]
 
@@ -211,7 +213,7 @@ def figures(readings):
     error at the middle code, so it is negative when the error is not covered.
     """
     voltages = [readings[f"itest_{code}"] for code in range(CODES)]
-    ratios = [voltage / VREF for voltage in voltages]
+    ratios = [voltage / TESTER_REFERENCE_V for voltage in voltages]
     code, _ = pick(voltages)
     trimmed = readings[f"ib_{code}"]
     at_trim = readings[f"ibtrim_{code}"]
@@ -284,7 +286,7 @@ def trim_readings(path):
     except (OSError, UnicodeDecodeError) as error:
         raise TrimError(f"cannot read {path}: {error}") from None
     code, ratio = pick(parse_readings(text, str(path)))
-    print(f"picked code {code:04b} ({code}), V(itest)/Vref {ratio:.4f}")
+    print(f"picked code {code:04b} ({code}), V(itest)/0.8 V {ratio:.4f}")
     print(f"predicted ib_s1 {1e6 * TARGET_A * ratio:.3f} uA (20 uA times the ratio, "
           "from the 1:1 itest mirror; a prediction, not a reading)")
 
@@ -306,7 +308,7 @@ def trim_bench():
     result = figures(parse_values(output, names))
 
     print(f"trimmed at {TRIM_VDD} V and {TRIM_TEMP:g} C to code {result['code']:04b}, "
-          f"V(itest)/Vref {result['ratio']:.4f}; ib_s1 read at {vdd} V")
+          f"V(itest)/0.8 V {result['ratio']:.4f}; ib_s1 read at {vdd} V")
     for name in ("error_pct", "spread_pct", "drift_pct", "step_pct", "mirror_pct", "supply_pct",
                  "largest_step_pct"):
         print(f"{name} = {result[name]:.4f}")
