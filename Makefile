@@ -74,6 +74,12 @@ signoff: logic layout
 
 test: unit signoff
 
+# the test command with the CPU minutes of each bench, for the README
+.PHONY: cpu
+
+cpu:
+	$(PYTHON) -m model.cpu --table $(BUILD)/cpu.md -- $(MAKE) test
+
 # ------------------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------------------
