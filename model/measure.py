@@ -115,20 +115,40 @@ def _logic(level, vdd, name):
 # ------------------------------------------------------------------------------
 # Sine: SNDR of a coherent record
 # ------------------------------------------------------------------------------
+def alias_bin(signal_bin, samples):
+    """Bin of the first Nyquist zone at which a tone of signal_bin cycles a record appears.
+
+    A tone in any zone folds onto one bin from 1 to samples / 2 - 1 (bin 43 of
+    64 onto bin 21). A tone that folds onto DC or exactly onto half the record,
+    or whose cycles share a factor with the record, is refused.
+    """
+    try:
+        whole = int(signal_bin)
+    except (TypeError, ValueError, OverflowError):
+        whole = None
+    if isinstance(signal_bin, (bool, np.bool_)) or whole is None or whole != signal_bin or whole < 1:
+        raise MeasurementError(f"signal bin {signal_bin!r} is not a positive whole number")
+    signal_bin = whole
+    folded = signal_bin % samples
+    folded = min(folded, samples - folded)
+    if folded == 0 or 2 * folded == samples:
+        raise MeasurementError(f"signal bin {signal_bin} folds onto DC or half the record")
+    if math.gcd(signal_bin, samples) != 1:
+        raise MeasurementError("the signal bin and record length share a factor, so the record repeats")
+    return folded
+
+
 def sndr_db(codes, signal_bin):
     """SNDR of a coherently sampled record, in dB.
 
-    The signal is the power of the bin pair at signal_bin, and noise and
-    distortion are every other bin but DC.
+    The signal is the power of the bin pair at the alias of signal_bin, and
+    noise and distortion are every other bin but DC.
     """
     codes = np.asarray(codes, dtype=float)
     samples = codes.size
     if samples < 8:
         raise MeasurementError("a record of fewer than 8 samples")
-    if not 0 < signal_bin < samples / 2:
-        raise MeasurementError(f"signal bin {signal_bin} is outside 1 to {samples // 2 - 1}")
-    if math.gcd(int(signal_bin), samples) != 1:
-        raise MeasurementError("the signal bin and record length share a factor, so the record repeats")
+    signal_bin = alias_bin(signal_bin, samples)
     power = np.abs(np.fft.fft(codes - codes.mean())) ** 2
     signal = power[signal_bin] + power[samples - signal_bin]
     rest = power[1:].sum() - signal

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import stimulus
-from model.measure import MeasurementError, read_codes, read_table, sndr_db
+from model.measure import MeasurementError, read_table, sndr_db
 
 
 def main():
@@ -17,12 +17,7 @@ def main():
     stim = stimulus.read()
     table = read_table(run / "sine.txt")
 
-    codes, valid = read_codes(table, stimulus.read_instants(stim, table["time"][-1]), vdd)
-
-    samples = int(stim["samples"])
-    record = codes[valid][-samples:]
-    if record.size < samples or not np.all(valid[-samples:]):
-        raise MeasurementError(f"fewer than {samples} valid codes at the end of the run")
+    record = stimulus.final_record(table, stim, vdd)
     np.savetxt(run / "sine_codes.txt", record, fmt="%d")
     print(f"sndr_db = {sndr_db(record, int(stim['signal_bin'])):.3f}")
 

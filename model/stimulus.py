@@ -5,7 +5,8 @@
 
 The phase is chosen where an ideal 8-bit quantiser on the 64-sample record
 changes least against a small offset (Design review, section 1), and the ideal SNDR at
-that phase is recorded beside it.
+that phase is recorded beside it. The sine of adc_sine and the sub-sampled sine
+of adc_subsample each get their own phase and figure.
 """
 
 import math
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from model.measure import (MeasurementError, code_centre_volts, ideal_codes, ramp_codes,
-                           sndr_db)
+                           read_codes, sndr_db)
 
 STIMULUS = Path(__file__).resolve().parent.parent / "bench" / "stimulus.spice"
 RAMP = STIMULUS.parent / "ramp.spice"
@@ -24,6 +25,7 @@ RAMP = STIMULUS.parent / "ramp.spice"
 CLOCK_HZ = 10e6
 SAMPLES = 64
 SIGNAL_BIN = 31
+SUBSAMPLE_BIN = 43
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE_V = 1.6
 OFFSET_SPAN_LSB = 0.25
@@ -60,11 +62,21 @@ def read(path=STIMULUS):
     needed = ("clock_hz", "samples", "signal_bin", "amplitude_v", "phase_deg", "offset_v",
               "ideal_sndr_db", "warmup_periods", "clock_delay_ns", "sample_delay_ns",
               "read_delay_ns", "ramp_pd_ns", "ramp_hold_ns", "ramp_steps", "ramp_first_code",
-              "ramp_code_spacing", "overrange_db", "overrange_samples")
+              "ramp_code_spacing", "overrange_db", "overrange_samples", "subsample_bin",
+              "subsample_phase_deg", "subsample_ideal_sndr_db")
     missing = [name for name in needed if name not in values]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     return values
+
+
+def subsampled(stimulus):
+    """The stimulus with the bin, phase and ideal figure of the sub-sampled sine."""
+    view = dict(stimulus)
+    view["signal_bin"] = stimulus["subsample_bin"]
+    view["phase_deg"] = stimulus["subsample_phase_deg"]
+    view["ideal_sndr_db"] = stimulus["subsample_ideal_sndr_db"]
+    return view
 
 
 def read_instants(stimulus, end):
@@ -72,6 +84,15 @@ def read_instants(stimulus, end):
     period = 1 / stimulus["clock_hz"]
     first = (stimulus["clock_delay_ns"] + stimulus["read_delay_ns"]) * 1e-9
     return np.arange(first, end, period)
+
+
+def final_record(table, stimulus, vdd):
+    """The last `samples` codes of a converter run, read once a period, every one valid."""
+    codes, valid = read_codes(table, read_instants(stimulus, table["time"][-1]), vdd)
+    samples = int(stimulus["samples"])
+    if codes.size < samples or not np.all(valid[-samples:]):
+        raise MeasurementError(f"fewer than {samples} valid codes at the end of the run")
+    return codes[-samples:]
 
 
 def signal_hz(stimulus):
@@ -108,10 +129,11 @@ def flattest_phase(base):
 
 
 def write(path=STIMULUS):
+    amplitude = FULL_SCALE_V / 2 * 10 ** (AMPLITUDE_DBFS / 20)
     base = {"clock_hz": CLOCK_HZ, "samples": SAMPLES, "signal_bin": SIGNAL_BIN,
-            "amplitude_v": FULL_SCALE_V / 2 * 10 ** (AMPLITUDE_DBFS / 20), "offset_v": 0.0,
-            "phase_deg": 0.0}
+            "amplitude_v": amplitude, "offset_v": 0.0, "phase_deg": 0.0}
     spread, phase, figure = flattest_phase(base)
+    sub_spread, sub_phase, sub_figure = flattest_phase(dict(base, signal_bin=SUBSAMPLE_BIN))
     lines = [
         "* ==============================================================================",
         "* stimulus.spice  sine stimulus of adc_sine and the model",
@@ -123,7 +145,7 @@ def write(path=STIMULUS):
         f".param clock_hz = {CLOCK_HZ:.6g}",
         f".param samples = {SAMPLES}",
         f".param signal_bin = {SIGNAL_BIN}",
-        f".param amplitude_v = {base['amplitude_v']:.6f}",
+        f".param amplitude_v = {amplitude:.6f}",
         f".param phase_deg = {phase:.2f}",
         ".param offset_v = 0",
         f".param ideal_sndr_db = {figure:.2f}",
@@ -141,6 +163,12 @@ def write(path=STIMULUS):
         "* over-range sine of adc_overrange: 3 dB above the sine, 2 dB over full scale",
         f".param overrange_db = {OVERRANGE_DB:g}",
         f".param overrange_samples = {OVERRANGE_SAMPLES}",
+        f"* sub-sampled sine of adc_subsample: {SUBSAMPLE_BIN}/{SAMPLES} of the clock, in the second",
+        "* Nyquist zone, with the amplitude and record above. The ideal quantiser gives",
+        f"* {sub_figure:.2f} dB at its alias, and moves by {sub_spread:.2f} dB over the same offsets.",
+        f".param subsample_bin = {SUBSAMPLE_BIN}",
+        f".param subsample_phase_deg = {sub_phase:.2f}",
+        f".param subsample_ideal_sndr_db = {sub_figure:.2f}",
         "",
     ]
     Path(path).write_text("\n".join(lines))

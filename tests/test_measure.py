@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from model import stimulus
-from model.measure import (MeasurementError, align_latency, clipped_sine_error_lsb,
+from model.measure import (MeasurementError, alias_bin, align_latency, clipped_sine_error_lsb,
                            code_centre_volts, endpoint_error_lsb, quantise, ramp_codes,
                            read_codes, read_table, sndr_db, wake_time)
 
@@ -50,11 +50,38 @@ def test_recorded_phase_is_flat_against_offset():
     assert max(figures) - min(figures) < 0.5
 
 
+@pytest.mark.parametrize("named", [43, 21, 85, 107])
+def test_sndr_judges_a_tone_of_any_zone_at_its_alias(named):
+    # 43/64 lies in the second Nyquist zone and folds onto bin 21, as do 85 and 107
+    record = two_tones(0.01, signal_bin=43)
+    assert sndr_db(record, named) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sndr_of_a_second_zone_record_names_its_spur_in_either_zone():
+    record = two_tones(0.1, signal_bin=43)
+    assert sndr_db(record, 5) == pytest.approx(-20.0, abs=1e-6)
+    assert sndr_db(record, 59) == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_alias_bins_of_a_record():
+    assert [alias_bin(cycles, 64) for cycles in (1, 21, 31, 33, 43, 63, 65, 85, 107)] == \
+        [1, 21, 31, 31, 21, 1, 1, 21, 21]
+
+
 @pytest.mark.parametrize("codes, signal_bin", [
     (np.zeros(4), 1),
     (two_tones(0.01), 32),
+    (two_tones(0.01), 96),
+    (two_tones(0.01), 64),
+    (two_tones(0.01), 128),
+    (two_tones(0.01), 0),
     (two_tones(0.01, samples=64), 30),
+    (two_tones(0.01, signal_bin=43), 86),
+    (two_tones(0.01, signal_bin=43), -21),
+    (two_tones(0.01, signal_bin=43), 21.5),
+    (two_tones(0.01, signal_bin=43), "43"),
     (np.full(64, 7.0), 31),
+    (np.full(64, 7.0), 43),
 ])
 def test_sndr_refuses_unusable_records(codes, signal_bin):
     with pytest.raises(MeasurementError):
