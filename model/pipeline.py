@@ -14,10 +14,14 @@ is the DAC step, g3 the third-order term and c the output offset. The opamp
 starts each amplify from its reset level, slews at SR until it is within
 SR tau of the target, then settles with time constant tau for the rest of the
 amplify time T. Stage 1 has one parameter set for each sampling set, and its
-input is the source at the sampling instant plus the tracking skew times the
-input slope. Each comparator's threshold depends on its own previous
-decision, so a comparator that remembers its last state is carried.
-Input-referred thermal noise is added to every sample as seeded normal draws.
+sub-ADC and residue take one sample, the source delayed by the tracking skew
+of the set that holds it. Given the source's own waveform, the model takes it
+exactly at each instant plus the skew, which holds in every Nyquist zone.
+Given samples and slopes, it takes the sample plus the skew times the slope,
+which is good while 2 pi f skew is small. Each comparator's threshold depends
+on its own previous decision, so a comparator that remembers its last state
+is carried. Input-referred thermal noise is added to every sample as seeded
+normal draws.
 """
 
 from dataclasses import dataclass, field, replace
@@ -119,23 +123,45 @@ class Pipeline:
         return self
 
     def convert(self, voltage, slope=None, rng=None):
-        """Codes and decisions of the samples voltage (V), with slope (V/s) at each instant."""
+        """Codes and decisions of an input sampled once a clock period.
+
+        voltage is either the samples (V) at the nominal instants, with slope
+        (V/s) there, or a function that returns the input at every nominal
+        instant shifted by a time given in seconds (a later time is positive).
+        """
         self.check()
-        voltage = np.asarray(voltage, dtype=float)
-        if voltage.ndim != 1 or not np.all(np.isfinite(voltage)):
-            raise ModelError("the input must be a finite 1-D array")
-        slope = np.zeros_like(voltage) if slope is None else np.asarray(slope, dtype=float)
-        if slope.shape != voltage.shape:
-            raise ModelError("the slope must match the input")
-        held = voltage.copy()
+        waveform = voltage if callable(voltage) else None
+        if waveform is not None:
+            if slope is not None:
+                raise ModelError("a slope is given with samples, not with a waveform")
+            voltage = _samples(waveform(0.0))
+        else:
+            voltage = _samples(voltage)
+            slope = np.zeros_like(voltage) if slope is None else np.asarray(slope, dtype=float)
+            if slope.shape != voltage.shape:
+                raise ModelError("the slope must match the input")
+        noise = np.zeros_like(voltage)
         if self.noise_rms_v > 0:
             if rng is None:
                 raise ModelError("noise needs a seeded generator")
-            held = held + rng.normal(0.0, self.noise_rms_v, held.size)
+            noise = rng.normal(0.0, self.noise_rms_v, voltage.size)
+        held = voltage + noise
+
+        def tracked_input(skew):
+            if waveform is None:
+                return held + skew * slope
+            delayed = _samples(waveform(skew))
+            if delayed.shape != voltage.shape:
+                raise ModelError("the delayed input differs in length")
+            return delayed + noise
 
         count = held.size
         stage_bits = np.zeros((count, STAGES, 2), dtype=np.uint8)
-        residue = held
+        residue = np.empty(count)
+        first = self.stages[0].sets
+        for set_index, residue_set in enumerate(first):
+            taken = slice(set_index, None, len(first))
+            residue[taken] = tracked_input(residue_set.skew_s)[taken]
         for index, stage in enumerate(self.stages):
             high = decide(residue, stage.high)
             low = decide(residue, stage.low)
@@ -145,10 +171,7 @@ class Pipeline:
             output = np.empty(count)
             for set_index, residue_set in enumerate(stage.sets):
                 taken = slice(set_index, None, len(stage.sets))
-                tracked = residue[taken]
-                if index == 0:
-                    tracked = tracked + residue_set.skew_s * slope[taken]
-                output[taken] = residue_set.output(tracked, decision[taken])
+                output[taken] = residue_set.output(residue[taken], decision[taken])
             residue = output
 
         flash_bits = np.stack([decide(residue, comparator) for comparator in self.flash], axis=1)
@@ -215,6 +238,21 @@ def ideal():
 
 def with_sets(stage, *sets):
     return replace(stage, sets=tuple(sets))
+
+
+def sine_waveform(samples, cycles, amplitude, phase, period, offset=0.0):
+    """Sine clocked at period (s), as a function of a time shift from every nominal instant."""
+    def waveform(shift):
+        turns = cycles * np.arange(samples) / samples + cycles / samples * shift / period
+        return offset + amplitude * np.sin(2 * np.pi * turns + phase)
+    return waveform
+
+
+def _samples(voltage):
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.ndim != 1 or not np.all(np.isfinite(voltage)):
+        raise ModelError("the input must be a finite 1-D array")
+    return voltage
 
 
 def _finite(name, *values):

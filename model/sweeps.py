@@ -16,14 +16,17 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bench, pipeline
-from model.measure import FULL_SCALE_CODES
+from model import bench, blocks, pipeline
+from model.measure import FULL_SCALE_CODES, MeasurementError, alias_bin
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "alecs.sim.model" / "spec" / "model"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RECORD = 1024
-FREQUENCY_BINS = (11, 51, 101, 151, 201, 251, 301, 351, 401, 451, 477, 487, 499, 509)
+# first Nyquist zone, then the second and third up to 1.5 fs, judged at their aliases
+FREQUENCY_BINS = (11, 51, 101, 151, 201, 251, 301, 351, 401, 451, 477, 487, 499, 509,
+                  525, 561, 601, 651, 689, 751, 801, 851, 901, 951, 1013,
+                  1035, 1101, 1151, 1201, 1251, 1301, 1351, 1401, 1451, 1501, 1535)
 AMPLITUDES_DBFS = (-40, -30, -20, -12, -6, -3, -2, -1, -0.5)
 HISTOGRAM_SAMPLES = 2 ** 17
 HISTOGRAM_CYCLES = 1999
@@ -54,8 +57,12 @@ def load(corner, runs=RUNS):
 # Spectra
 # ------------------------------------------------------------------------------
 def sndr_sfdr_db(codes, signal_bin):
-    """SNDR and SFDR of one coherent record, DC left out."""
+    """SNDR and SFDR of one coherent record, DC left out, the signal at its alias."""
     codes = np.asarray(codes, dtype=float)
+    try:
+        signal_bin = alias_bin(signal_bin, codes.size)
+    except MeasurementError as error:
+        raise SweepError(str(error)) from None
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[0] = 0.0
     signal = power[signal_bin]
@@ -67,8 +74,8 @@ def sndr_sfdr_db(codes, signal_bin):
 
 def sine_codes(model, samples, cycles, amplitude_dbfs, seed, phase=0.3):
     amplitude = pipeline.VREF * 10 ** (amplitude_dbfs / 20)
-    voltage, slope = bench.sine(samples, cycles, amplitude, phase)
-    return model.convert(voltage, slope, np.random.default_rng(seed)).codes
+    waveform = pipeline.sine_waveform(samples, cycles, amplitude, phase, blocks.PERIOD)
+    return model.convert(waveform, rng=np.random.default_rng(seed)).codes
 
 
 def frequency_sweep(model, seed=1):
@@ -156,6 +163,8 @@ def plot_frequency(sweeps, path):
     for corner, rows in sweeps.items():
         axis.plot([row[0] for row in rows], [row[1] for row in rows], marker="o", markersize=3, label=corner)
     axis.axhline(46, color="grey", linestyle="--", linewidth=0.8)
+    for edge in (0.5, 1.0):
+        axis.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("input frequency / clock frequency")
     axis.set_ylabel("SNDR (dB)")
     axis.set_title("Model SNDR at -1 dBFS, noise on (make sweeps)", fontsize=9)
@@ -195,7 +204,10 @@ def main(runs=RUNS, doc=ROOT / "doc"):
 
     sweeps = {corner: frequency_sweep(model) for corner, model in models.items()}
     lines += ["## 1. SNDR and SFDR against input frequency", "",
-              f"The input is a -1 dBFS sine on a record of {RECORD} samples.", "",
+              f"The input is a -1 dBFS sine on a record of {RECORD} samples, from near DC to 1.5 times the",
+              "clock. Above half the clock the record holds the alias, where the signal is taken. The",
+              "model samples the sine itself at each sampling set's delay, so the tracking lag moves the",
+              "phase in proportion to the input frequency in every Nyquist zone.", "",
               "| fin / fs | " + " | ".join(f"{corner} SNDR | {corner} SFDR" for corner in CORNERS) + " |",
               "|---|" + "---|---|" * len(CORNERS)]
     for index, signal_bin in enumerate(FREQUENCY_BINS):

@@ -50,6 +50,29 @@ def test_recorded_phase_is_flat_against_offset():
     assert max(figures) - min(figures) < 0.5
 
 
+def test_ideal_quantiser_gives_the_recorded_subsampled_figure():
+    stim = stimulus.subsampled(stimulus.read())
+    assert stim["signal_bin"] == 43 and alias_bin(stim["signal_bin"], int(stim["samples"])) == 21
+    assert stimulus.ideal_sndr(stim) == pytest.approx(stim["ideal_sndr_db"], abs=0.01)
+    lsb = 1.6 / 256
+    figures = [stimulus.ideal_sndr(stim, offset_v=x * lsb) for x in (-0.25, 0, 0.25)]
+    assert max(figures) - min(figures) < 0.5
+
+
+def test_subsampled_record_visits_the_phases_of_the_sine_record():
+    # 43 k = 31 (53 k) mod 64, so sample k of the sub-sampled record sits at the
+    # phase of sample 53 k mod 64 of the adc_sine record
+    stim = stimulus.read()
+    sub = stimulus.subsampled(stim)
+    instants = np.arange(64) / stim["clock_hz"]
+
+    def codes(values):
+        return quantise(values["amplitude_v"] * np.sin(2 * np.pi * stimulus.signal_hz(values) * instants
+                                                       + math.radians(values["phase_deg"])))
+    assert sub["phase_deg"] == stim["phase_deg"]
+    assert np.array_equal(codes(sub), codes(stim)[(53 * np.arange(64)) % 64])
+
+
 @pytest.mark.parametrize("named", [43, 21, 85, 107])
 def test_sndr_judges_a_tone_of_any_zone_at_its_alias(named):
     # 43/64 lies in the second Nyquist zone and folds onto bin 21, as do 85 and 107
@@ -225,8 +248,10 @@ def run_post(module, run):
                           capture_output=True, text=True)
 
 
-def test_post_sine_on_an_ideal_record(tmp_path):
-    stim = stimulus.read()
+@pytest.mark.parametrize("module, name, view", [("model.post_sine", "sine.txt", dict),
+                                                 ("model.post_subsample", "subsample.txt", stimulus.subsampled)])
+def test_post_sine_on_an_ideal_record(tmp_path, module, name, view):
+    stim = view(stimulus.read())
     period = 1 / stim["clock_hz"]
     count = int(stim["samples"]) + 8
     sample_instants = np.arange(count) * period
@@ -238,15 +263,43 @@ def test_post_sine_on_an_ideal_record(tmp_path):
     table = np.loadtxt(shifted, skiprows=1)
     table[:, 0] += stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9 - 0.5e-7
     header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
-    np.savetxt(tmp_path / "sine.txt", table, header=header, comments=" ")
-    result = run_post("model.post_sine", tmp_path)
+    np.savetxt(tmp_path / name, table, header=header, comments=" ")
+    result = run_post(module, tmp_path)
     assert result.returncode == 0, result.stderr
     figure = float(result.stdout.split("=")[1])
     assert figure == pytest.approx(stim["ideal_sndr_db"], abs=0.01)
 
 
-def test_post_sine_without_table_fails(tmp_path):
-    result = run_post("model.post_sine", tmp_path)
+def test_post_subsample_judges_the_alias_not_the_first_zone_sine(tmp_path):
+    # the adc_sine record named at bin 43 holds no signal at its alias
+    stim = stimulus.read()
+    instants = np.arange(int(stim["samples"]) + 8) / stim["clock_hz"]
+    codes = quantise(stim["amplitude_v"] * np.sin(2 * np.pi * stimulus.signal_hz(stim) * instants))
+    shifted = tmp_path / "raw.txt"
+    write_codes_table(shifted, codes)
+    table = np.loadtxt(shifted, skiprows=1)
+    table[:, 0] += stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9 - 0.5e-7
+    header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
+    np.savetxt(tmp_path / "subsample.txt", table, header=header, comments=" ")
+    result = run_post("model.post_subsample", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) < 0
+
+
+@pytest.mark.parametrize("module", ["model.post_sine", "model.post_subsample"])
+def test_post_sine_without_table_fails(tmp_path, module):
+    result = run_post(module, tmp_path)
+    assert result.returncode != 0
+    assert "sndr_db" not in result.stdout
+
+
+def test_post_subsample_with_an_invalid_code_fails(tmp_path):
+    write_codes_table(tmp_path / "subsample.txt", np.full(80, 128))
+    table = np.loadtxt(tmp_path / "subsample.txt", skiprows=1)
+    table[-3:, -1] = 0.0
+    header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
+    np.savetxt(tmp_path / "subsample.txt", table, header=header, comments=" ")
+    result = run_post("model.post_subsample", tmp_path)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
 

@@ -11,6 +11,7 @@ from model import bench, pipeline, stimulus
 from model.measure import quantise
 
 LSB = pipeline.LSB
+PERIOD = 100e-9
 # seeded uniform inputs, so that no equation lands exactly on a code edge
 INPUTS = np.sort(np.random.default_rng(3).uniform(-0.79, 0.79, 4001))
 
@@ -87,6 +88,63 @@ def test_tracking_skew_samples_the_input_later():
     slope = np.full_like(INPUTS, 2e7)
     codes = stage1_with(skew_s=skew).convert(INPUTS, slope).codes
     assert np.array_equal(codes, quantise(INPUTS + skew * slope))
+
+
+def test_tracking_skew_is_a_delay_above_nyquist():
+    # 1.41 fs, in the third zone: the set takes the sine 3 ns late, and a
+    # first-order step along the slope would misplace most codes
+    skew, samples, cycles, amplitude, phase = 3e-9, 1024, 1445, 0.7, 0.4
+    waveform = pipeline.sine_waveform(samples, cycles, amplitude, phase, PERIOD)
+    codes = stage1_with(skew_s=skew).convert(waveform).codes
+    assert np.array_equal(codes, quantise(waveform(skew)))
+    turns = cycles * np.arange(samples) / samples + cycles / samples * skew / 100e-9
+    assert np.array_equal(codes, quantise(amplitude * np.sin(2 * math.pi * turns + phase)))
+    voltage, slope = bench.sine(samples, cycles, amplitude, phase)
+    assert np.count_nonzero(quantise(voltage + skew * slope) != codes) > samples / 4
+    # the alias at 421/1024 taken 3 ns late runs the other way and is another record
+    alias = pipeline.sine_waveform(samples, 1445 - 1024, amplitude, phase, PERIOD)(skew)
+    assert not np.array_equal(codes, quantise(alias))
+
+
+def test_sub_adc_and_residue_take_the_same_late_sample():
+    # 6 ns at 0.68 fs moves the input by up to 0.19 V, and with the high
+    # threshold 50 mV up, decisions on the nominal sample would leave the
+    # redundancy and misplace codes by many LSB
+    skew = 6e-9
+    waveform = pipeline.sine_waveform(1024, 697, 0.75, 0.1, PERIOD)
+    late = stage1_with(skew_s=skew)
+    first = replace(late.stages[0], high=pipeline.Comparator.ideal(pipeline.STAGE_THRESHOLD + 0.05))
+    model = replace(late, stages=(first,) + late.stages[1:])
+    assert np.array_equal(model.convert(waveform).codes, quantise(waveform(skew)))
+
+
+def test_two_sets_take_their_own_delays():
+    early, late = 1e-9, 4e-9
+    ideal = pipeline.ideal()
+    stage = replace(ideal.stages[0], sets=(pipeline.Residue(skew_s=early), pipeline.Residue(skew_s=late)))
+    model = replace(ideal, stages=(stage,) + ideal.stages[1:])
+    waveform = pipeline.sine_waveform(64, 43, 0.7, 0.2, PERIOD)
+    expected = np.where(np.arange(64) % 2 == 0, quantise(waveform(early)), quantise(waveform(late)))
+    assert np.array_equal(model.convert(waveform).codes, expected)
+
+
+def test_subsampled_stimulus_through_the_ideal_model_gives_its_figure():
+    values = stimulus.subsampled(stimulus.read())
+    waveform = pipeline.sine_waveform(64, int(values["signal_bin"]), values["amplitude_v"],
+                                      math.radians(values["phase_deg"]), PERIOD)
+    from model.measure import sndr_db
+    figure = sndr_db(pipeline.ideal().convert(waveform).codes, int(values["signal_bin"]))
+    assert figure == pytest.approx(values["ideal_sndr_db"], abs=0.01)
+
+
+@pytest.mark.parametrize("waveform, slope", [
+    (lambda shift: np.full(8, 0.1), np.zeros(8)),
+    (lambda shift: np.full(8 if shift == 0 else 7, 0.1), None),
+    (lambda shift: np.full(8, 0.1 if shift == 0 else float("nan")), None),
+])
+def test_bad_waveform_fails(waveform, slope):
+    with pytest.raises(pipeline.ModelError):
+        stage1_with(skew_s=1e-9).convert(waveform, slope)
 
 
 # ------------------------------------------------------------------------------

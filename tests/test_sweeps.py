@@ -23,6 +23,25 @@ def test_sndr_and_sfdr_of_a_sine_with_one_spur():
     assert sfdr == pytest.approx(40.0, abs=0.01) and sndr == pytest.approx(40.0 - 10 * math.log10(2), abs=0.01)
 
 
+def test_sndr_and_sfdr_of_a_second_zone_sine_at_its_alias():
+    samples, signal_bin, spur_bin = 1024, 613, 303
+    turns = np.arange(samples) / samples
+    record = np.sin(2 * math.pi * signal_bin * turns) + 0.01 * np.sin(2 * math.pi * spur_bin * turns)
+    assert sweeps.sndr_sfdr_db(record, signal_bin) == pytest.approx((40.0, 40.0), abs=0.01)
+    assert sweeps.sndr_sfdr_db(record, 1024 - signal_bin) == pytest.approx((40.0, 40.0), abs=0.01)
+    assert sweeps.sndr_sfdr_db(record, 2048 - spur_bin)[0] == pytest.approx(-40.0, abs=0.01)
+    for unusable in (512, 1024, 1536, 614):
+        with pytest.raises(sweeps.SweepError):
+            sweeps.sndr_sfdr_db(record, unusable)
+
+
+def test_frequency_sweep_of_the_ideal_model_reaches_one_and_a_half_clocks():
+    rows = sweeps.frequency_sweep(pipeline.ideal())
+    assert rows[0][0] < 0.02 and rows[-1][0] == pytest.approx(1.5, abs=0.01)
+    assert any(0.5 < row[0] < 1.0 for row in rows) and any(1.0 < row[0] < 1.5 for row in rows)
+    assert all(48.5 < row[1] < 50.5 for row in rows)
+
+
 def overdriven_codes(transfer):
     samples = 2 ** 17
     amplitude = pipeline.VREF * 10 ** (sweeps.HISTOGRAM_OVERDRIVE_DB / 20)
