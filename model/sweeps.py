@@ -207,7 +207,8 @@ def main(runs=RUNS, doc=ROOT / "doc"):
               f"The input is a -1 dBFS sine on a record of {RECORD} samples, from near DC to 1.5 times the",
               "clock. Above half the clock the record holds the alias, where the signal is taken. The",
               "model samples the sine itself at each sampling set's delay, so the tracking lag moves the",
-              "phase in proportion to the input frequency in every Nyquist zone.", "",
+              "phase in proportion to the input frequency in every Nyquist zone. The amplitude loss of the",
+              "tracking network is left out of the model, and the tracking_bandwidth bench measures it.", "",
               "| fin / fs | " + " | ".join(f"{corner} SNDR | {corner} SFDR" for corner in CORNERS) + " |",
               "|---|" + "---|---|" * len(CORNERS)]
     for index, signal_bin in enumerate(FREQUENCY_BINS):
