@@ -7,11 +7,10 @@ tracking_bandwidth: input network of a tracking set, 50 ohm source, small tones 
 * the operating point cannot stand in for this state, because the boost
 * capacitor of each bootstrapped switch floats at DC, so the switch gate would
 * not sit at vin + vdd. The phases therefore start idle, which charges every
-* boost capacitor as the clock generator's gaps do, and p1 then rises, so each
-* set tracks through its real boosted switches. Thirteen small tones, each a
-* whole number of cycles in the last 100 ns, are converted at once, and the
-* post script takes the response of each tone across the set's capacitors
-* over that window. Set A is run with pp low, then set B with pp high.
+* boost capacitor as the clock generator's gaps do, then p1 rises and the set
+* tracks through its boosted switches. The tones are applied together in one
+* transient, each a whole number of cycles in the last 100 ns, and the post
+* script takes each tone's gain across the set's capacitors there.
 .include circuit/subadc.spice
 .include circuit/stage1.spice
 
