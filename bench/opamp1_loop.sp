@@ -76,8 +76,8 @@ xtpa  outpa smpa vdd 0 vdd 0 tgate wn=4 wp=8
 xtna  outna smna vdd 0 vdd 0 tgate wn=4 wp=8
 xcspa smpa vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcsna smna vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xkha  outpa outna vrefp vrefn vcm vdd 0 kha1 kha2 vdd 0 comparator ratio=0.25
-xkla  outpa outna vrefn vrefp vcm vdd 0 kla1 kla2 vdd 0 comparator ratio=0.25
+xkha  outpa outna vrefp vrefn vcm vdd 0 kha1 kha2 vdd 0 comparator_quarter
+xkla  outpa outna vrefn vrefp vcm vdd 0 kla1 kla2 vdd 0 comparator_quarter
 cwpa  outpa 0 10f
 cwna  outna 0 10f
 
@@ -107,8 +107,8 @@ xtpb  outpb smpb vdd 0 vdd 0 tgate wn=4 wp=8
 xtnb  outnb smnb vdd 0 vdd 0 tgate wn=4 wp=8
 xcspb smpb vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcsnb smnb vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xkhb  outpb outnb vrefp vrefn vcm vdd 0 khb1 khb2 vdd 0 comparator ratio=0.25
-xklb  outpb outnb vrefn vrefp vcm vdd 0 klb1 klb2 vdd 0 comparator ratio=0.25
+xkhb  outpb outnb vrefp vrefn vcm vdd 0 khb1 khb2 vdd 0 comparator_quarter
+xklb  outpb outnb vrefn vrefp vcm vdd 0 klb1 klb2 vdd 0 comparator_quarter
 cwpb  outpb 0 10f
 cwnb  outnb 0 10f
 

@@ -62,8 +62,8 @@ lcma  cmsa xa.cmc 1e12
 
 * next MDAC and sub-ADC comparators in track
 xna   outpa outna vrefp vrefn vcm nspa nsna vcm vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac
-xkha  outpa outna vrefp vrefn vcm vdd 0 kha1 kha2 vdd 0 comparator ratio=0.25
-xkla  outpa outna vrefn vrefp vcm vdd 0 kla1 kla2 vdd 0 comparator ratio=0.25
+xkha  outpa outna vrefp vrefn vcm vdd 0 kha1 kha2 vdd 0 comparator_quarter
+xkla  outpa outna vrefn vrefp vcm vdd 0 kla1 kla2 vdd 0 comparator_quarter
 cwpa  outpa 0 10f
 cwna  outna 0 10f
 
@@ -86,8 +86,8 @@ lfpb  dcpb innb 1e12
 lfnb  dcnb inpb 1e12
 
 xnb   outpb outnb vrefp vrefn vcm nspb nsnb vcm vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac
-xkhb  outpb outnb vrefp vrefn vcm vdd 0 khb1 khb2 vdd 0 comparator ratio=0.25
-xklb  outpb outnb vrefn vrefp vcm vdd 0 klb1 klb2 vdd 0 comparator ratio=0.25
+xkhb  outpb outnb vrefp vrefn vcm vdd 0 khb1 khb2 vdd 0 comparator_quarter
+xklb  outpb outnb vrefn vrefp vcm vdd 0 klb1 klb2 vdd 0 comparator_quarter
 cwpb  outpb 0 10f
 cwnb  outnb 0 10f
 

@@ -1,19 +1,19 @@
 * ==============================================================================
 * comparator.spice  charge-distribution StrongARM comparator, static hold
 * ==============================================================================
-* The threshold on V(inp) - V(inn) is ratio * (V(refp) - V(refn)). In track
-* the top plates sit at vcm, the input capacitors follow the input and the
-* reference capacitors hold refn on the xp side and refp on the xn side. When
-* track falls each pair of bottom plates is shorted, so only differences reach
-* the latch.
+* The threshold on V(inp) - V(inn) is (Cref/Cin) * (V(refp) - V(refn)). In
+* track the top plates sit at vcm, the input capacitors follow the input and
+* the reference capacitors hold refn on the xp side and refp on the xn side.
+* When track falls each pair of bottom plates is shorted, so only differences
+* reach the latch.
 *
 * Every capacitor is made of one 2 um square unit, the smallest side that the
 * kit's MIM allows. The kit shifts each edge by 0.15 um +-0.095 um over its
-* capacitor corners, and only equal units keep a ratio through that shift. The
-* input capacitor is four units and the reference capacitor 4*ratio units, so
-* ratio must be 1/4 or 1/2.
-.subckt comparator inp inn refp refn vcm track latch outp outn vdd vss ratio=0.25
-.param capu = 2.0
+* capacitor corners, and only equal units keep a ratio through that shift.
+* The four input units a side are here. The reference units sit between xp
+* and brp and between xn and brn in comparator_quarter (one a side) and
+* comparator_half (two a side), each its own instance with its own mismatch.
+.subckt comparator inp inn refp refn vcm track latch outp outn xp xn brp brn vdd vss capu=2.0
 
 * track complement
 xtrackp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -35,13 +35,9 @@ xcin2 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 xcin3 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 xcin4 xn   bin  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu}
 
-* Reference capacitors, crossed in track. The unit count follows ratio
-* through m, which shares one mismatch draw between the two units at ratio
-* 1/2, so that reference mismatches like a single unit.
+* reference switches, crossed in track
 xsrp  refn brp  track  trackb vdd vss tgate wn=0.42 wp=0.84
 xsrn  refp brn  track  trackb vdd vss tgate wn=0.42 wp=0.84
-xcrp  xp   brp  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu} m={4*ratio}
-xcrn  xn   brn  sky130_fd_pr__cap_mim_m3_1 w={capu} l={capu} m={4*ratio}
 
 * The shorted bottom plates float near vcm, where a low-threshold pfet
 * conducts better than the nfet at ss_cold. Charge injected into them moves

@@ -4,8 +4,8 @@
 .subckt subadc inp inn vrefp vrefn vcm track latch dp dz dn ch cl vdd vss
 
 * comparators
-xhigh inp inn vrefp vrefn vcm track latch ch chb vdd vss comparator ratio=0.25
-xlow  inp inn vrefn vrefp vcm track latch cl clb vdd vss comparator ratio=0.25
+xhigh inp inn vrefp vrefn vcm track latch ch chb vdd vss comparator_quarter
+xlow  inp inn vrefn vrefp vcm track latch cl clb vdd vss comparator_quarter
 
 * ------------------------------------------------------------------------------
 * Decision decode

@@ -74,6 +74,8 @@ ROUTING = {
     "tgate":       2.5,
     "bootstrap":   2.5,
     "comparator":  2.5,
+    "comparator_quarter": 2.5,
+    "comparator_half":    2.5,
     "mdac":        1.2,
     "opamp2_core": 2.5,
     "opamp2_cmfb": 2.5,
@@ -93,6 +95,8 @@ ANALOGUE = {
     "tgate":       "capshare",
     "bootstrap":   "capshare",
     "comparator":  "capshare",
+    "comparator_quarter": "capshare",
+    "comparator_half":    "capshare",
     "mdac":        "capshare",
     "clockgen":    "capshare",
     "opamp2_core": "opamp1",
@@ -121,6 +125,9 @@ GROUPS = {
     "inv":      "hold_gates",
 }
 TOP_DEVICES = "decoupling"
+
+# the comparator core and the subcircuits that add its reference units
+COMPARATOR_BLOCKS = {"comparator", "comparator_quarter", "comparator_half"}
 
 GROUP_TITLES = {
     "stages":        "stages 2 to 6",
@@ -578,8 +585,8 @@ def figures(library, globals_, top=TOP):
         raise AreaError(f"no title for the groups {', '.join(unknown)}")
 
     stage = expand(library, "stage", excluded=set(DRAWN), globals_=globals_).devices
-    comparators = inside(tally, "comparator")
-    comparator_count = len({item.path[:item.chain.index("comparator")] for item in comparators})
+    comparators = [item for item in tally.devices if COMPARATOR_BLOCKS & set(item.chain[1:])]
+    comparator_count = len({item.path[:item.chain.index("comparator")] for item in inside(tally, "comparator")})
     parts = [Row("stage", "one stage cell", 1, len(stage), *summed(stage, ROUTING)),
              Row("comparators", "every comparator", comparator_count, len(comparators),
                  *summed(comparators, ROUTING))]

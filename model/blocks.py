@@ -324,13 +324,13 @@ def _decision(time, columns, high, low, instant, middle):
 # ------------------------------------------------------------------------------
 # Comparators: thresholds after a decision of each sign
 # ------------------------------------------------------------------------------
-# name, nominal threshold (V), reference order, ratio; stages 1 to 6, then the flash
-COMPARATORS = [(f"s{stage}{side}", sign * pipeline.STAGE_THRESHOLD, order, 0.25)
+# name, nominal threshold (V), reference order, subcircuit; stages 1 to 6, then the flash
+COMPARATORS = [(f"s{stage}{side}", sign * pipeline.STAGE_THRESHOLD, order, "comparator_quarter")
                for stage in range(1, pipeline.STAGES + 1)
                for side, sign, order in (("h", 1, "vrefp vrefn"), ("l", -1, "vrefn vrefp"))] + [
-    ("f1", pipeline.FLASH_THRESHOLDS[0], "vrefn vrefp", 0.5),
-    ("f2", pipeline.FLASH_THRESHOLDS[1], "vcm vcm", 0.5),
-    ("f3", pipeline.FLASH_THRESHOLDS[2], "vrefp vrefn", 0.5),
+    ("f1", pipeline.FLASH_THRESHOLDS[0], "vrefn vrefp", "comparator_half"),
+    ("f2", pipeline.FLASH_THRESHOLDS[1], "vcm vcm", "comparator_half"),
+    ("f3", pipeline.FLASH_THRESHOLDS[2], "vrefp vrefn", "comparator_half"),
 ]
 
 COMPARATOR_DECK = """\
@@ -377,7 +377,7 @@ bp_{name} inp_{name}_s 0 v = 0.9 + (v(lev_{name}) + {prior}*v(sign)*v(prior))/2
 bn_{name} inn_{name}_s 0 v = 0.9 - (v(lev_{name}) + {prior}*v(sign)*v(prior))/2
 rp_{name} inp_{name}_s inp_{name} 50
 rn_{name} inn_{name}_s inn_{name} 50
-x_{name} inp_{name} inn_{name} {order} vcm track latch out_{name} outb_{name} vdd 0 comparator ratio={ratio}
+x_{name} inp_{name} inn_{name} {order} vcm track latch out_{name} outb_{name} vdd 0 {cell}
 xlo_{name} out_{name} load_{name} vdd 0 inv wn=1 wp=2
 xlb_{name} outb_{name} loadb_{name} vdd 0 inv"""
 
@@ -416,9 +416,9 @@ def comparator_search(span=SEARCH_SPAN, steps=SEARCH_STEPS):
 
 
 def comparator_deck(header, netlist, vdd):
-    inputs = "\n".join(COMPARATOR_INPUT.format(name=name, nominal=nominal, order=order, ratio=ratio,
+    inputs = "\n".join(COMPARATOR_INPUT.format(name=name, nominal=nominal, order=order, cell=cell,
                                                prior=PRIOR_LEVEL)
-                       for name, nominal, order, ratio in COMPARATORS)
+                       for name, nominal, order, cell in COMPARATORS)
     saves = " ".join(f"out_{name}" for name, _, _, _ in COMPARATORS)
     search = "\n".join(comparator_search()).replace("{vdd/2}", f"{vdd / 2}")
     return COMPARATOR_DECK.format(header=header, netlist=netlist, vdd=vdd, prior=PRIOR_LEVEL,

@@ -176,6 +176,18 @@ def test_converter_figures_hold_together():
     assert [block for block, *_ in checks] == ["capshare", "opamp1"]
 
 
+def test_comparators_take_their_reference_units():
+    library, globals_ = read_library(sorted(CIRCUIT.glob("*.spice")))
+    rows, parts, checks, ideal, values = figures(library, globals_)
+    core = expand(library, "comparator", globals_=globals_).devices
+    comparators = {row.key: row for row in parts}["comparators"]
+    # twelve sub-ADC comparators with one unit a side, three flash comparators with two
+    assert comparators.devices == 15 * len(core) + 12 * 2 + 3 * 4
+    unit = device_area("sky130_fd_pr__cap_mim_m3_1", {"w": 2, "l": 2}, "t")[1]
+    assert comparators.device == pytest.approx(15 * summed(core, {"comparator": 1, "tgate": 1})[0]
+                                               + (12 * 2 + 3 * 4) * unit)
+
+
 def test_main_prints_every_named_figure(capsys):
     assert main() == 0
     text = capsys.readouterr().out

@@ -123,3 +123,13 @@ def test_comparator_search_brackets_every_comparator():
     assert lines.count("tran 0.1n 200n 0 0.5n") == 6
     assert "alter vsign dc=1" in lines and "alter vsign dc=-1" in lines
     assert sum(line.startswith("let low_") for line in lines) == 2 * len(blocks.COMPARATORS)
+
+
+def test_comparator_deck_takes_the_wrapper_of_each_threshold():
+    deck = blocks.comparator_deck("header.spice", "netlist.spice", 1.8)
+    instances = [line.split() for line in deck.splitlines() if line.startswith("x_")]
+    cells = {fields[0][2:]: fields[-1] for fields in instances}
+    assert len(cells) == 15
+    assert {cells[f"s{stage}{side}"] for stage in range(1, 7) for side in "hl"} == {"comparator_quarter"}
+    assert {cells[name] for name in ("f1", "f2", "f3")} == {"comparator_half"}
+    assert not any("m=" in field or "ratio" in field for fields in instances for field in fields)
