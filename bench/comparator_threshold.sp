@@ -2,9 +2,12 @@ comparator thresholds of the sub-ADC and the flash
 * ==============================================================================
 * comparator_threshold.sp  DC threshold of every comparator use
 * ==============================================================================
-* Each comparator use sees its own slow differential ramp, 1 mV a conversion
-* across +-40 mV around its nominal threshold. The threshold is the input at
-* the first conversion that decides high, less half a step.
+* Each comparator use sees its own slow differential ramp, one step a
+* conversion. A coarse ramp of 5 mV steps crosses +-70 mV around the nominal
+* threshold, six times the offset sigma of the mismatch samples, and a fine
+* ramp of 1 mV steps then crosses +-8 mV around the coarse figure. The
+* threshold is the input at the first conversion that decides high, less half
+* a step.
 .include circuit/subadc.spice
 .include circuit/flash.spice
 
@@ -39,19 +42,29 @@ rp2   p2s   p2  50
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* differential ramp: center - 40 mV at t = 0, +1 mV every 100 ns
-.param slope = 1e4
-.param tend  = 8.3u
-vhip  hips 0 pwl(0 {0.9+(0.2-0.04)/2}  {tend} {0.9+(0.2-0.04+slope*tend)/2})
-vhin  hins 0 pwl(0 {0.9-(0.2-0.04)/2}  {tend} {0.9-(0.2-0.04+slope*tend)/2})
-vlip  lips 0 pwl(0 {0.9+(-0.2-0.04)/2} {tend} {0.9+(-0.2-0.04+slope*tend)/2})
-vlin  lins 0 pwl(0 {0.9-(-0.2-0.04)/2} {tend} {0.9-(-0.2-0.04+slope*tend)/2})
-v3ip  f3ps 0 pwl(0 {0.9+(0.4-0.04)/2}  {tend} {0.9+(0.4-0.04+slope*tend)/2})
-v3in  f3ns 0 pwl(0 {0.9-(0.4-0.04)/2}  {tend} {0.9-(0.4-0.04+slope*tend)/2})
-v2ip  f2ps 0 pwl(0 {0.9+(0-0.04)/2}    {tend} {0.9+(0-0.04+slope*tend)/2})
-v2in  f2ns 0 pwl(0 {0.9-(0-0.04)/2}    {tend} {0.9-(0-0.04+slope*tend)/2})
-v1ip  f1ps 0 pwl(0 {0.9+(-0.4-0.04)/2} {tend} {0.9+(-0.4-0.04+slope*tend)/2})
-v1in  f1ns 0 pwl(0 {0.9-(-0.4-0.04)/2} {tend} {0.9-(-0.4-0.04+slope*tend)/2})
+* Differential ramps from <use>_from at t = 0, one step every 100 ns. The
+* coarse ramp's three extra steps cover the first decision, which is not
+* taken, and the comparators' memory of it.
+.param span    = 0.07
+.param step    = 5m
+.param steps   = {2*span/step + 3}
+.param tend    = {steps*100n}
+.param slope   = {step/100n}
+.param hi_from = {0.2-span}
+.param lo_from = {-0.2-span}
+.param f3_from = {0.4-span}
+.param f2_from = {0-span}
+.param f1_from = {-0.4-span}
+vhip  hips 0 pwl(0 {0.9+hi_from/2} {tend} {0.9+(hi_from+slope*tend)/2})
+vhin  hins 0 pwl(0 {0.9-hi_from/2} {tend} {0.9-(hi_from+slope*tend)/2})
+vlip  lips 0 pwl(0 {0.9+lo_from/2} {tend} {0.9+(lo_from+slope*tend)/2})
+vlin  lins 0 pwl(0 {0.9-lo_from/2} {tend} {0.9-(lo_from+slope*tend)/2})
+v3ip  f3ps 0 pwl(0 {0.9+f3_from/2} {tend} {0.9+(f3_from+slope*tend)/2})
+v3in  f3ns 0 pwl(0 {0.9-f3_from/2} {tend} {0.9-(f3_from+slope*tend)/2})
+v2ip  f2ps 0 pwl(0 {0.9+f2_from/2} {tend} {0.9+(f2_from+slope*tend)/2})
+v2in  f2ns 0 pwl(0 {0.9-f2_from/2} {tend} {0.9-(f2_from+slope*tend)/2})
+v1ip  f1ps 0 pwl(0 {0.9+f1_from/2} {tend} {0.9+(f1_from+slope*tend)/2})
+v1in  f1ns 0 pwl(0 {0.9-f1_from/2} {tend} {0.9-(f1_from+slope*tend)/2})
 rhip  hips hip 50
 rhin  hins hin 50
 rlip  lips lip 50
@@ -100,42 +113,86 @@ xlc1  c1  c1l  vdd 0 inv
 
 .control
 set num_threads=1
+set uses = ( hi lo f3 f2 f1 )
 save hip hin lip lin f3p f3n f2p f2n f1p f1n hch lcl a3 b2 c1
-tran 0.5n 8.3u
+
+* ------------------------------------------------------------------------------
+* Coarse and fine ramps
+* ------------------------------------------------------------------------------
+* Each use's figure is the ramp input when its output rises, first after the
+* first decision, which is not taken. The fine ramp starts 8 mV below the
+* coarse figure. A measure that does not run leaves -1e9, which ends the run.
+compose spans values 0.07 8e-3
+compose steps values 5e-3 1e-3
+let coarse = vector(5)
+let fine = vector(5)
+let pass = 0
+while pass < 2
+  let span = spans[pass]
+  let step = steps[pass]
+  let tstop = (2*span/step + 3)*100e-9
+  if pass = 1
+    let k = 0
+    foreach use $uses
+      let from = coarse[k] - 8e-3
+      alterparam {$use}_from = $&from
+      let k = k + 1
+    end
+    alterparam span = $&span
+    alterparam step = $&step
+    reset
+  end
+  tran 0.5n $&tstop
+
+  let dhi = v(hip)-v(hin)
+  let dlo = v(lip)-v(lin)
+  let df3 = v(f3p)-v(f3n)
+  let df2 = v(f2p)-v(f2n)
+  let df1 = v(f1p)-v(f1n)
+  let found = -1e9*unitvec(5)
+  let value = -1e9
+  meas tran value find dhi when v(hch)=0.9 rise=1 td=110n > /dev/null
+  let found[0] = value
+  let value = -1e9
+  meas tran value find dlo when v(lcl)=0.9 rise=1 td=110n > /dev/null
+  let found[1] = value
+  let value = -1e9
+  meas tran value find df3 when v(a3)=0.9 rise=1 td=60n > /dev/null
+  let found[2] = value
+  let value = -1e9
+  meas tran value find df2 when v(b2)=0.9 rise=1 td=60n > /dev/null
+  let found[3] = value
+  let value = -1e9
+  meas tran value find df1 when v(c1)=0.9 rise=1 td=60n > /dev/null
+  let found[4] = value
+  if vecmin(found) < -1e8
+    echo "error: a threshold measure of ramp $&pass did not run"
+    quit 1
+  end
+  if pass = 0
+    let coarse = found
+  else
+    let fine = found
+  end
+  destroy all
+  let pass = pass + 1
+end
 
 * ------------------------------------------------------------------------------
 * Thresholds
 * ------------------------------------------------------------------------------
-* the first conversion after the first real decision is taken; 0.5 mV is half
-* a ramp step
-let dhi = v(hip)-v(hin)
-let dlo = v(lip)-v(lin)
-let d3 = v(f3p)-v(f3n)
-let d2 = v(f2p)-v(f2n)
-let d1 = v(f1p)-v(f1n)
-let hi = -1e9
-let lo = -1e9
-let t3 = -1e9
-let t2 = -1e9
-let t1 = -1e9
-meas tran hi find dhi when v(hch)=0.9 rise=1 td=110n
-meas tran lo find dlo when v(lcl)=0.9 rise=1 td=110n
-meas tran t3 find d3 when v(a3)=0.9  rise=1 td=60n
-meas tran t2 find d2 when v(b2)=0.9  rise=1 td=60n
-meas tran t1 find d1 when v(c1)=0.9  rise=1 td=60n
-if hi > -1e8 and lo > -1e8 and t3 > -1e8 and t2 > -1e8 and t1 > -1e8
-  let threshold_hi_mv = 1000*hi - 0.5
-  let threshold_lo_mv = 1000*lo - 0.5
-  let threshold_f3_mv = 1000*t3 - 0.5
-  let threshold_f2_mv = 1000*t2 - 0.5
-  let threshold_f1_mv = 1000*t1 - 0.5
-  echo "threshold_hi_mv = $&threshold_hi_mv"
-  echo "threshold_lo_mv = $&threshold_lo_mv"
-  echo "threshold_f3_mv = $&threshold_f3_mv"
-  echo "threshold_f2_mv = $&threshold_f2_mv"
-  echo "threshold_f1_mv = $&threshold_f1_mv"
-else
-  echo "error: a threshold measure did not run"
+* A fine figure more than 7.5 mV from the coarse one means that the two
+* ramps disagree.
+let k = 0
+foreach use $uses
+  let figure = 1000*fine[k] - 0.5
+  let distance = abs(fine[k] - coarse[k])
+  if distance > 7.5e-3
+    echo "error: the fine ramp of $use missed its threshold"
+    quit 1
+  end
+  echo "threshold_{$use}_mv = $&figure"
+  let k = k + 1
 end
 .endc
 .end
