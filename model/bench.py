@@ -8,6 +8,12 @@ simulated at the corner and mismatch sample of the run, and the pipeline
 model built from them converts two records: the -1 dBFS sine at 61/128 of the
 clock with noise (8 records of 128 samples, seeded), and the stimulus of
 adc_sine with noise off.
+
+A 128-sample record at 61/128 of the clock takes the same 128 phases of the
+sine on every period, so 8 copies of one record would average the noise but
+never the quantisation pattern, which moves the ideal quantiser's SNDR from
+48.1 dB to 49.9 dB with the starting phase. Each record therefore starts at
+its own phase, drawn from a fixed seed.
 """
 
 import json
@@ -19,13 +25,14 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, noise, pipeline, stimulus
-from model.measure import MeasurementError, sndr_db
+from model.measure import MeasurementError, quantise, sndr_db
 
 RECORDS = 8
 RECORD_SAMPLES = 128
 RECORD_BIN = 61
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE_PEAK = pipeline.VREF
+PHASE_SEED = 1
 
 
 class ModelBenchError(RuntimeError):
@@ -56,9 +63,9 @@ def sine(samples, cycles, amplitude, phase, offset=0.0):
 
 def averaged_sndr_db(records, signal_bin):
     """SNDR of records of one coherent sine, their powers averaged before the ratio."""
+    records = checked_records(records)
     signal = rest = 0.0
     for codes in records:
-        codes = np.asarray(codes, dtype=float)
         power = np.abs(np.fft.fft(codes - codes.mean())) ** 2
         bins = power[signal_bin] + power[codes.size - signal_bin]
         signal += bins
@@ -68,13 +75,50 @@ def averaged_sndr_db(records, signal_bin):
     return 10 * math.log10(signal / rest)
 
 
+def worst_record_sndr_db(records, signal_bin):
+    """Lowest SNDR of the records taken one at a time."""
+    return min(sndr_db(codes, signal_bin) for codes in checked_records(records))
+
+
+def checked_records(records):
+    """Records as rows of finite codes, all of one length."""
+    try:
+        records = np.array([np.asarray(codes, dtype=float) for codes in records])
+    except ValueError:
+        raise ModelBenchError("the records are not all of one length") from None
+    if records.ndim != 2 or records.shape[0] == 0 or records.shape[1] < 8:
+        raise ModelBenchError("no records, or records of fewer than 8 codes")
+    if not np.all(np.isfinite(records)):
+        raise ModelBenchError("a record holds a code that is not a number")
+    return records
+
+
+def record_phases(count=RECORDS, seed=PHASE_SEED):
+    """Starting phase of each record, radians."""
+    return np.random.default_rng(seed).uniform(0.0, 2 * math.pi, count)
+
+
+def noisy_records(amplitude, phases):
+    """Input and slope of the records, one after the other."""
+    parts = [sine(RECORD_SAMPLES, RECORD_BIN, amplitude, phase) for phase in phases]
+    return np.concatenate([voltage for voltage, _ in parts]), np.concatenate([slope for _, slope in parts])
+
+
+def noisy_figures(model, seed):
+    """Model SNDR, the ideal quantiser's SNDR and the model's worst record at -1 dBFS and 61/128 fs."""
+    amplitude = FULL_SCALE_PEAK * 10 ** (AMPLITUDE_DBFS / 20)
+    voltage, slope = noisy_records(amplitude, record_phases())
+    rng = np.random.default_rng(seed)
+    codes = model.convert(voltage, slope, rng).codes.reshape(RECORDS, RECORD_SAMPLES)
+    ideal = quantise(voltage, 2 * FULL_SCALE_PEAK).reshape(RECORDS, RECORD_SAMPLES)
+    return {"sndr_db": averaged_sndr_db(codes, RECORD_BIN),
+            "sndr_ideal_db": averaged_sndr_db(ideal, RECORD_BIN),
+            "sndr_worst_record_db": worst_record_sndr_db(codes, RECORD_BIN)}
+
+
 def noisy_sndr_db(model, seed):
     """SNDR at -1 dBFS and 61/128 of the clock, noise on, 8 records averaged."""
-    amplitude = FULL_SCALE_PEAK * 10 ** (AMPLITUDE_DBFS / 20)
-    voltage, slope = sine(RECORDS * RECORD_SAMPLES, RECORDS * RECORD_BIN, amplitude, 0.3)
-    rng = np.random.default_rng(seed)
-    codes = model.convert(voltage, slope, rng).codes
-    return averaged_sndr_db(codes.reshape(RECORDS, RECORD_SAMPLES), RECORD_BIN)
+    return noisy_figures(model, seed)["sndr_db"]
 
 
 def noiseless_sndr_db(model, stimulus_values):
@@ -134,7 +178,8 @@ def main():
     model = build(frontend, comparators, noise_rms_v)
     (folder / "parameters.json").write_text(json.dumps(pipeline.to_dict(model), indent=1))
     report(model, frontend, noise_rms_v)
-    print(f"sndr_db = {noisy_sndr_db(model, seed):.3f}")
+    for name, value in noisy_figures(model, seed).items():
+        print(f"{name} = {value:.3f}")
     print(f"sndr_noiseless_db = {noiseless_sndr_db(model, stimulus.read()):.3f}")
 
 

@@ -165,18 +165,65 @@ def test_averaged_sndr_of_one_record_is_its_sndr():
     assert values["samples"] == 64
 
 
-def test_noisy_sndr_of_the_ideal_model_is_near_the_quantiser():
-    figure = bench.noisy_sndr_db(pipeline.ideal(), seed=0)
+def test_noisy_sndr_of_the_ideal_model_is_the_quantiser():
+    figures = bench.noisy_figures(pipeline.ideal(), seed=0)
+    assert figures["sndr_db"] == pytest.approx(figures["sndr_ideal_db"], abs=1e-9)
+    assert bench.noisy_sndr_db(pipeline.ideal(), seed=0) == figures["sndr_db"]
+    assert 48.1 < figures["sndr_worst_record_db"] < figures["sndr_db"] < 49.9
     amplitude = pipeline.VREF * 10 ** (bench.AMPLITUDE_DBFS / 20)
-    voltage = bench.sine(bench.RECORDS * bench.RECORD_SAMPLES, bench.RECORDS * bench.RECORD_BIN,
-                         amplitude, 0.3)[0]
-    records = quantise(voltage).reshape(bench.RECORDS, bench.RECORD_SAMPLES)
-    assert figure == pytest.approx(bench.averaged_sndr_db(records, bench.RECORD_BIN))
-    assert 47.5 < figure < 49.9
     noisy = bench.noisy_sndr_db(replace(pipeline.ideal(), noise_rms_v=LSB), seed=0)
     # one LSB rms of noise beside LSB^2/12 of quantisation noise
     expected = 10 * math.log10(amplitude ** 2 / 2 / (LSB ** 2 / 12 + LSB ** 2))
     assert noisy == pytest.approx(expected, abs=0.5)
+
+
+def ideal_records(phases):
+    amplitude = pipeline.VREF * 10 ** (bench.AMPLITUDE_DBFS / 20)
+    voltage, _ = bench.noisy_records(amplitude, phases)
+    return quantise(voltage).reshape(len(phases), bench.RECORD_SAMPLES)
+
+
+def test_ideal_quantiser_on_records_of_one_phase():
+    # the ideal quantiser on the record at 61/128 fs, at two starting phases
+    assert bench.averaged_sndr_db(ideal_records([0.3] * 8), 61) == pytest.approx(48.31, abs=0.01)
+    assert bench.averaged_sndr_db(ideal_records([0.0] * 8), 61) == pytest.approx(49.91, abs=0.01)
+
+
+def test_records_take_their_own_phases_from_a_fixed_seed():
+    phases = bench.record_phases()
+    assert np.array_equal(phases, bench.record_phases())
+    assert len(set(np.round(phases, 6))) == bench.RECORDS
+    records = ideal_records(phases)
+    assert len({tuple(record) for record in records}) == bench.RECORDS
+    assert not np.array_equal(phases, bench.record_phases(seed=bench.PHASE_SEED + 1))
+
+
+def tone_records(first, second):
+    """Unit sine at bin 61 with a tone of the given amplitude at bin 5, one record each."""
+    turns = np.arange(128) / 128
+    return [np.sin(2 * math.pi * 61 * turns) + spur * np.sin(2 * math.pi * 5 * turns)
+            for spur in (first, second)]
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_averaged_and_worst_record_sndr_of_known_records(first, second):
+    records = tone_records(first, second)
+    # powers averaged: 2 / (0.1^2 + 0.2^2) = 40, not the mean of 20 dB and 13.98 dB
+    assert bench.averaged_sndr_db(records, 61) == pytest.approx(10 * math.log10(40), abs=1e-6)
+    assert bench.worst_record_sndr_db(records, 61) == pytest.approx(20 * math.log10(5), abs=1e-6)
+
+
+@pytest.mark.parametrize("records", [
+    [],
+    [np.ones(128), np.ones(64)],
+    [np.full(128, np.nan)],
+    [np.ones(4)],
+])
+def test_garbled_records_fail(records):
+    with pytest.raises(bench.ModelBenchError):
+        bench.averaged_sndr_db(records, 61)
+    with pytest.raises(bench.ModelBenchError):
+        bench.worst_record_sndr_db(records, 61)
 
 
 def test_sine_slope_is_the_derivative():
