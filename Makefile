@@ -159,14 +159,17 @@ SINE_CODES := $(BUILD)/signoff/alecs.sim.adc_sine/spec/adc_sine/tt/sine_codes.tx
 spectrum: sine
 	$(PYTHON) -m model.spectrum $(SINE_CODES) doc/spectrum_adc_sine.png
 
-# power of each block group at tt, for the datasheet
+# power of each block group at tt, and its power-down current at ff_hot, where
+# leakage is highest, for the datasheet
 .PHONY: power
 
 power: setup logic layout
 	mkdir -p $(BUILD)/power
 	signoff sim signoff/datasheet/datasheet.toml power_blocks --corner tt > $(BUILD)/power/power_blocks.log 2>&1 \
 	    || { tail -20 $(BUILD)/power/power_blocks.log; exit 1; }
-	grep -E "^power_blocks " $(BUILD)/power/power_blocks.log
+	signoff sim signoff/datasheet/datasheet.toml pd_blocks --corner ff_hot > $(BUILD)/power/pd_blocks.log 2>&1 \
+	    || { tail -20 $(BUILD)/power/pd_blocks.log; exit 1; }
+	grep -E "^(power|pd)_blocks " $(BUILD)/power/power_blocks.log $(BUILD)/power/pd_blocks.log
 
 # ------------------------------------------------------------------------------
 # Area estimate
