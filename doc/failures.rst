@@ -326,3 +326,41 @@ it by 0.3 mV. Both runs now read the output 0.5 ns before the edge, with the
 same 0.2 ns step limit. The error reads 0.07 mV at ss_cold and 0.03 mV at
 ss_hot, and at most 0.37 mV over the same 10 samples in the probes. The same
 kick made the model's stage-2 gain read low (note 23).
+
+28. Model sampled a delayed input to first order only
+-----------------------------------------------------
+
+Each sampling set of the model carried its tracking lag (about 3.1 ns at tt) as
+the lag times the input's slope added to the sample. That is a first-order
+step, and at 1.5 fs it raised the converted amplitude by 4.2% and the SNDR by
+about 0.5 dB at tt. The stage-1 sub-ADC also decided on the input at the
+nominal instant while the residue took it 3 ns later, a difference of up to
+0.21 V at 1.5 fs, beyond the 0.2 V of the redundancy. The model now samples the
+sine itself at each set's delayed instant, and the sub-ADC takes the same
+sample as the residue, as the front end does. At 0.48 fs the two forms agree
+within 0.04 dB.
+
+29. Power-down split started in a balanced state
+------------------------------------------------
+
+The first ``pd_blocks`` run started from an operating point with pd high. That
+point is symmetric, so every comparator's top plates sat at 0.20 V and its
+static hold balanced near mid-rail (0.99 V), where it draws crowbar current.
+The run read 121.4 uA, 107 uA of it in the sub-ADCs. The bench now converts a
+mid-scale input for three periods before pd rises, and the sub-ADCs read
+1.3 uA (stage 1) and 6.6 uA (stages 2 to 6).
+
+30. opamp1 draws hundreds of microamperes after pd rises
+--------------------------------------------------------
+
+``pd_blocks`` at ff_hot, with pd raised after three converting periods, reads
+267 uA in power-down, 241 uA of it in opamp1, against 27.4 uA from
+``adc_ramp``, which starts in power-down from its operating point. opamp1's
+CMFB preset ties cmc to vbp through an nfet, which lifts cmc towards vdd only
+in weak inversion, and the wide low-threshold output pfets stay partly on and
+drive their preset outputs into vcm. Probes showed 296 uA at 0.3 us after pd
+and 87 uA at 3.9 us, with cmc at 1.43 V and then 1.58 V. The current decays
+towards the 27 uA of the operating point over several microseconds. This is
+not mended yet: opamp1 is drawn, and a pfet or transmission-gate pull-up of
+cmc and vbp in power-down would change its layout. It is listed in
+``signoff/pending``.
