@@ -24,11 +24,10 @@ rinn     inn_src  vinn   50
 .tran 0.1n {tstop} 0 2n
 
 .control
-save code7 code6 code5 code4 code3 code2 code1 code0 valid i(vsupply) i(vrps) i(vrns)
+save code7 code6 code5 code4 code3 code2 code1 code0 valid i(vsupply)
 run
 
-* supply and reference currents in power-down, clock running, after the
-* first periods
+* supply current in power-down, clock running, after the first periods
 let tfrom = trelease - 300n
 let ipd = 1
 meas tran ipd avg i(vsupply) from=$&tfrom to=$&trelease
@@ -39,23 +38,10 @@ end
 let current = -ipd*1e6
 echo "pd_current_ua = $&current"
 
-let irefp = 1
-let irefn = 1
-meas tran irefp avg i(vrps) from=$&tfrom to=$&trelease
-meas tran irefn avg i(vrns) from=$&tfrom to=$&trelease
-if irefp = 1 or irefn = 1
-  echo "adc_ramp: reference current measure failed"
-  quit 1
-end
-let refcurrent = abs(irefp)*1e6
-if abs(irefn) > abs(irefp)
-  let refcurrent = abs(irefn)*1e6
-end
-echo "pd_reference_ua = $&refcurrent"
-
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
+rusage cputime
 quit 0
 .endc
 .end

@@ -6,15 +6,15 @@
 .include circuit/subadc.spice
 
 vsupply  vdd      0      {vdd}
-vcms     vcm_src  0      0.9
-vrps     vrp_src  0      1.3
-vrns     vrn_src  0      0.5
-rcm      vcm_src  vcm    50
-rrp      vrp_src  vrefp  50
-rrn      vrn_src  vrefn  50
-xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* the stages take the buffer's own references, vbg through 10 kohm and
+* 10 pF on each observation pin
+vbgs     vbg_src  0      1.2
+rbg      vbg_src  vbg    10k
+xref     vbg pd vrefp vrefn vcm pinrefp pinrefn pinvcm vdd 0 refbuf
+cpinp    pinrefp  0      10p
+cpinn    pinrefn  0      10p
+cpinm    pinvcm   0      10p
 
 vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
 rclk     clk_src  clk    50

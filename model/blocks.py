@@ -339,15 +339,13 @@ model comparator run
 .include {netlist}
 
 vsupply  vdd   0 {vdd}
-vcms     vcms  0 0.9
-vrps     vrps  0 1.3
-vrns     vrns  0 0.5
-rcm      vcms  vcm   50
-rrp      vrps  vrefp 50
-rrn      vrns  vrefn 50
-xdecm    vcm   0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecp    vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vbgs     vbgs  0 1.2
+rbg      vbgs  vbg 10k
+vpd      pd    0 0
+xref     vbg pd vrefp vrefn vcm pinp pinn pinm vdd 0 refbuf
+cpinp    pinp  0 10p
+cpinn    pinn  0 10p
+cpinm    pinm  0 10p
 
 * track, then latch, as p2e and p1 of stage 1, 50 ohm and 1 ns edges
 vtrack   tracks 0 pulse(0 {vdd} 0.5n  1n 1n 46n 100n)
