@@ -30,7 +30,7 @@ rinn     inn_src  vinn   50
 .tran 0.1n {tstop} 0 2n
 
 .control
-save code7 code6 code5 code4 code3 code2 code1 code0 valid i(vsupply)
+save code7 code6 code5 code4 code3 code2 code1 code0 valid i(vsupply) xdut.refp xdut.refn xdut.cm xdut.p2e
 run
 
 * supply power over the record, converting
@@ -47,6 +47,11 @@ echo "power_mw = $&power"
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
+
+* references and the amplify edge, for the reference error at each amplify end
+let vref = v(xdut.refp) - v(xdut.refn)
+wrdata references.txt vref v(xdut.cm) v(xdut.p2e)
+rusage cputime
 quit 0
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import stimulus
+from model import reference_error, stimulus
 from model.measure import MeasurementError, read_codes, read_table, sndr_db
 
 
@@ -25,6 +25,12 @@ def main():
         raise MeasurementError(f"fewer than {samples} valid codes at the end of the run")
     np.savetxt(run / "sine_codes.txt", record, fmt="%d")
     print(f"sndr_db = {sndr_db(record, int(stim['signal_bin'])):.3f}")
+
+    period = 1 / stim["clock_hz"]
+    first = (stim["clock_delay_ns"] + stim["sample_delay_ns"]) * 1e-9
+    start = first + (stim["warmup_periods"] + 0.5) * period
+    error = reference_error.from_table(read_table(run / "references.txt"), vdd, start, samples)
+    print(f"ref_error_mv = {error:.4f}")
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ import pytest
 
 from model import stimulus
 from model.measure import (MeasurementError, align_latency, clipped_sine_error_lsb,
-                           code_centre_volts, endpoint_error_lsb, quantise, ramp_codes,
-                           read_codes, read_table, sndr_db, wake_time)
+                           code_centre_volts, endpoint_error_lsb, printed_values, quantise,
+                           ramp_codes, read_codes, read_table, sndr_db, wake_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -155,6 +155,17 @@ def write_codes_table(path, codes, vdd=1.8, period=1e-7):
     np.savetxt(path, rows, header=header, comments=" ")
 
 
+def write_reference_table(path, periods, spread=0.0, vdd=1.8, period=1e-7):
+    """vrefp - vrefn of 0.8 V +- spread in turn, read before each fall of p2e at 3 ns + k periods."""
+    rows = []
+    for index in range(periods):
+        level = 0.8 + spread * (-1) ** index
+        start = index * period
+        rows += [[start + 2.5e-9, level, 0.9, vdd], [start + 3.5e-9, level, 0.9, 0.0],
+                 [start + 54e-9, level, 0.9, vdd], [start + 99e-9, level, 0.9, vdd]]
+    np.savetxt(path, rows, header="time vref v(xdut.cm) v(xdut.p2e)", comments=" ")
+
+
 def test_codes_read_back(tmp_path):
     write_codes_table(tmp_path / "t.txt", [3, 200, 129])
     table = read_table(tmp_path / "t.txt")
@@ -198,7 +209,8 @@ def run_post(module, run):
                           capture_output=True, text=True)
 
 
-def test_post_sine_on_an_ideal_record(tmp_path):
+def write_ideal_sine(folder):
+    """sine.txt of an ideal quantiser on the stimulus; returns the number of periods."""
     stim = stimulus.read()
     period = 1 / stim["clock_hz"]
     count = int(stim["samples"]) + 8
@@ -206,16 +218,30 @@ def test_post_sine_on_an_ideal_record(tmp_path):
     codes = quantise(stim["amplitude_v"] * np.sin(2 * np.pi * stimulus.signal_hz(stim)
                                                    * sample_instants + math.radians(stim["phase_deg"])))
     # output table starts at the first clk edge, so shift by the clock delay
-    shifted = tmp_path / "raw.txt"
+    shifted = folder / "raw.txt"
     write_codes_table(shifted, codes)
     table = np.loadtxt(shifted, skiprows=1)
     table[:, 0] += stim["clock_delay_ns"] * 1e-9 + stim["read_delay_ns"] * 1e-9 - 0.5e-7
     header = "time " + " ".join(f"v(code{bit})" for bit in range(8)) + " v(valid)"
-    np.savetxt(tmp_path / "sine.txt", table, header=header, comments=" ")
+    np.savetxt(folder / "sine.txt", table, header=header, comments=" ")
+    return count
+
+
+def test_post_sine_on_an_ideal_record(tmp_path):
+    count = write_ideal_sine(tmp_path)
+    write_reference_table(tmp_path / "references.txt", count, spread=1e-3)
     result = run_post("model.post_sine", tmp_path)
     assert result.returncode == 0, result.stderr
-    figure = float(result.stdout.split("=")[1])
-    assert figure == pytest.approx(stim["ideal_sndr_db"], abs=0.01)
+    figures = printed_values(result.stdout, ["sndr_db", "ref_error_mv"])
+    assert figures["sndr_db"] == pytest.approx(stimulus.read()["ideal_sndr_db"], abs=0.01)
+    assert figures["ref_error_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_post_sine_without_references_fails(tmp_path):
+    write_ideal_sine(tmp_path)
+    result = run_post("model.post_sine", tmp_path)
+    assert result.returncode != 0
+    assert "ref_error_mv" not in result.stdout
 
 
 def test_post_sine_without_table_fails(tmp_path):
