@@ -6,7 +6,9 @@
 ngspice devices are silent in a transient and it has no periodic noise
 analysis, so the estimate adds kT/C of every sampling network to the .noise of
 each amplify network, with the opamp, its switches and its real load in
-place, each referred to the input through the gain in front of it.
+place, each referred to the input through the gain in front of it. The
+reference buffer adds the .noise of vrefp - vrefn, which the stage-1 DAC
+subtracts once a decision and so refers to the input through the stage gain.
 """
 
 import os
@@ -42,14 +44,16 @@ def sampled_variance(capacitance, temperature_c):
 
 
 def input_variance(stage1_sampling, stage1_amplify, backend_sampling, backend_amplify,
-                   gain=STAGE_GAIN, backend_stages=BACKEND_STAGES):
+                   reference=0.0, gain=STAGE_GAIN, backend_stages=BACKEND_STAGES):
     """Sum of every term referred to the converter input, V^2.
 
     stage1_amplify and backend_amplify are output-referred variances of one
     amplify network; a stage's sampling noise is referred through the gain in
-    front of it, and its amplify noise through that gain and its own.
+    front of it, and its amplify noise through that gain and its own. The
+    reference is the variance of vrefp - vrefn, which the stage-1 residue
+    holds once for a decision of +-1, so it is referred like amplify noise.
     """
-    total = stage1_sampling + stage1_amplify / gain ** 2
+    total = stage1_sampling + (stage1_amplify + reference) / gain ** 2
     for stage in range(2, backend_stages + 2):
         front = gain ** (stage - 1)
         total += backend_sampling / front ** 2 + backend_amplify / (front * gain) ** 2
@@ -132,6 +136,34 @@ quit 0
 .end
 """
 
+# vbg comes through its 10 kohm source, whose noise stands in for the
+# bandgap's own; the observation pins carry their 10 pF
+REFERENCES = """\
+noise of the reference buffer
+.include {header}
+.include {netlist}
+
+vsupply  vdd  0  {vdd}
+vbgs     vbg_src 0 1.2 ac 1
+rbg      vbg_src vbg 10k
+vpd      pd   0  0
+xref     vbg pd refp refn cm pinp pinn pinm vdd 0 refbuf
+cpinp    pinp 0 10p
+cpinn    pinn 0 10p
+cpinm    pinm 0 10p
+
+.noise v(refp,refn) vbgs dec 20 {start} {stop}
+
+.control
+set num_threads=1
+run
+setplot noise2
+print onoise_total
+quit 0
+.endc
+.end
+"""
+
 NETWORKS = {
     "stage1": dict(opamp="opamp1", ibias="20u", unit_w=9.85, amp_w=20, flip_wn=4, flip_wp=8, dac_w=4),
     "backend": dict(opamp="opamp2", ibias="10u", unit_w=6.92, amp_w=20, flip_wn=2, flip_wp=4, dac_w=2),
@@ -149,14 +181,24 @@ def network_deck(name, header, netlist, vdd):
 
 
 def amplify_variance(name, header, netlist, vdd, folder):
-    deck = Path(folder) / f"noise_{name}.sp"
-    deck.write_text(network_deck(name, header, netlist, vdd))
+    return deck_variance(f"noise_{name}", network_deck(name, header, netlist, vdd), folder)
+
+
+def reference_variance(header, netlist, vdd, folder):
+    text = REFERENCES.format(header=header, netlist=netlist, vdd=vdd, start=NOISE_START_HZ,
+                             stop=NOISE_STOP_HZ)
+    return deck_variance("noise_references", text, folder)
+
+
+def deck_variance(name, text, folder):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                 text=True, timeout=600)
     except subprocess.TimeoutExpired:
         raise NoiseError(f"ngspice timed out on {deck.name}") from None
-    (Path(folder) / f"noise_{name}.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise NoiseError(f"ngspice failed on {deck.name} (exit {result.returncode})")
     return parse_total(result.stdout) ** 2
@@ -165,15 +207,17 @@ def amplify_variance(name, header, netlist, vdd, folder):
 def estimate(header, netlist, vdd, temperature, folder):
     """Input-referred noise variance (V^2) and its parts, from .noise and kT/C."""
     cells = Path(netlist).read_text()
-    for cell in ("opamp1", "opamp2", "tgate"):
+    for cell in ("opamp1", "opamp2", "tgate", "refbuf"):
         if not re.search(rf"^\.subckt\s+{cell}\s", cells, flags=re.MULTILINE | re.IGNORECASE):
             raise NoiseError(f"the netlist holds no subcircuit {cell}")
     stage1_amplify = amplify_variance("stage1", header, netlist, vdd, folder)
     backend_amplify = amplify_variance("backend", header, netlist, vdd, folder)
+    reference = reference_variance(header, netlist, vdd, folder)
     stage1_sampling = sampled_variance(STAGE1_SAMPLING_F, temperature)
     backend_sampling = sampled_variance(BACKEND_SAMPLING_F, temperature)
-    total = input_variance(stage1_sampling, stage1_amplify, backend_sampling, backend_amplify)
-    return total, stage1_sampling, stage1_amplify
+    total = input_variance(stage1_sampling, stage1_amplify, backend_sampling, backend_amplify,
+                           reference)
+    return total, stage1_sampling, stage1_amplify, reference
 
 
 def main():
@@ -185,13 +229,19 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise NoiseError(f"corner setting missing or unreadable: {error}") from None
-    total, stage1_sampling, stage1_amplify = estimate(header, netlist, vdd, temperature, folder)
+    total, stage1_sampling, stage1_amplify, reference = estimate(header, netlist, vdd, temperature,
+                                                                 folder)
+    stage1_part = stage1_sampling + stage1_amplify / STAGE_GAIN ** 2
+    reference_part = reference / STAGE_GAIN ** 2
 
     print("estimate from .noise of each amplify network plus kT/C, input-referred, mV rms:")
     print(f"  stage-1 sampling  {stage1_sampling ** 0.5 * 1e3:.4f}")
     print(f"  stage-1 amplify   {(stage1_amplify / STAGE_GAIN ** 2) ** 0.5 * 1e3:.4f}")
-    print(f"  stages 2 to 6     {(total - stage1_sampling - stage1_amplify / STAGE_GAIN ** 2) ** 0.5 * 1e3:.4f}")
-    print("  comparator kick and reference noise are not in this estimate")
+    print(f"  stages 2 to 6     {(total - stage1_part - reference_part) ** 0.5 * 1e3:.4f}")
+    print(f"  references        {reference_part ** 0.5 * 1e3:.4f}")
+    print("  The references are .noise of vrefp - vrefn from ladder, buffers and the 10 kohm")
+    print("  source of vbg, halved by the stage-1 gain as if every decision were +-1. Left out:")
+    print("  the bandgap's own noise, vcm, the DACs of stages 2 to 6 and the comparator kick.")
     print(f"input_rms_mv = {total ** 0.5 * 1e3:.4f}")
 
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 import pytest
 
-from model.noise import NoiseError, input_variance, parse_total, sampled_variance
+from model.noise import NoiseError, estimate, input_variance, parse_total, sampled_variance
 
 
 def test_sampled_variance_known_answer():
@@ -44,3 +44,16 @@ def test_parse_total_reads_one_line():
 def test_parse_total_fails_on_missing_or_garbled(text):
     with pytest.raises(NoiseError):
         parse_total(text)
+
+
+def test_reference_is_referred_through_the_stage_gain():
+    assert input_variance(0.0, 0.0, 0.0, 0.0, reference=4.0) == pytest.approx(1.0)
+    assert input_variance(0.0, 0.0, 0.0, 0.0, reference=8.0) == pytest.approx(2.0)
+
+
+def test_estimate_fails_without_the_reference_buffer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n"
+                               for cell in ("opamp1", "opamp2", "tgate")))
+    with pytest.raises(NoiseError, match="refbuf"):
+        estimate("header.spice", str(netlist), 1.8, 125, tmp_path)
