@@ -47,6 +47,11 @@ MIM_LARGEST_SIDE = 30.0
 RES_HEAD        = 2.16
 RES_WIDTH_EXTRA = 0.8
 
+# The second MIM lies over a first one of its size on the same nodes, in
+# the same subcircuit, and adds no area of its own.
+LOWER_MIM   = "sky130_fd_pr__cap_mim_m3_1"
+STACKED_MIM = "sky130_fd_pr__cap_mim_m3_2"
+
 MOS_PATTERN = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 MIM_PATTERN = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
 RES_PATTERN = re.compile(r"sky130_fd_pr__res_x?high_po(_(\d)p(\d\d))?")
@@ -64,8 +69,8 @@ LARGEST_UM  = 1000.0
 # ------------------------------------------------------------------------------
 # Every subcircuit that holds kit devices has its own factor. Transistor
 # blocks and gate cells take 2.5. The MDAC and capshare arrays, whose own
-# devices are mostly unit capacitors, and the decoupling plates of the top
-# level take 1.2.
+# devices are mostly unit capacitors, and the reference decoupling plates
+# take 1.2.
 ROUTING = {
     "alecs":       1.2,
     "inv":         2.5,
@@ -82,6 +87,11 @@ ROUTING = {
     "capshare":    1.2,
     "opamp1_core": 2.5,
     "opamp1_cmfb": 2.5,
+    "refbuf_bias":       2.5,
+    "refbuf_ladder":     2.5,
+    "refbuf_amp_p":      2.5,
+    "refbuf_amp_n":      2.5,
+    "refbuf_decoupling": 1.2,
 }
 
 # Drawn block whose density each subcircuit is closest to, for the figure at
@@ -98,6 +108,10 @@ ANALOGUE = {
     "opamp2_core": "opamp1",
     "opamp2_cmfb": "opamp1",
     "bias":        "opamp1",
+    "refbuf_bias":   "opamp1",
+    "refbuf_ladder": "opamp1",
+    "refbuf_amp_p":  "opamp1",
+    "refbuf_amp_n":  "opamp1",
 }
 
 # ------------------------------------------------------------------------------
@@ -119,6 +133,7 @@ GROUPS = {
     "clockgen": "clockgen",
     "nor2":     "hold_gates",
     "inv":      "hold_gates",
+    "refbuf":   "refbuf",
 }
 TOP_DEVICES = "decoupling"
 
@@ -129,7 +144,7 @@ GROUP_TITLES = {
     "bias":          "bias",
     "clockgen":      "clock generator",
     "hold_gates":    "hold gates",
-    "decoupling":    "reference decoupling",
+    "refbuf":        "reference buffer",
 }
 
 
@@ -447,6 +462,7 @@ def expand(library, top, excluded=(), globals_=()):
     tally = Tally()
 
     def visit(subckt, scope, path, chain):
+        lower_plates = []
         for card in subckt.cards:
             name = card.tokens[0]
             here = path + (name,)
@@ -482,6 +498,15 @@ def expand(library, top, excluded=(), globals_=()):
                 if len(nodes) != PORTS[kind]:
                     raise AreaError(f"{card.where}: {model} takes {PORTS[kind]} nodes, "
                                     f"{name} has {len(nodes)}")
+                plate = (frozenset(nodes), values.get("w"), values.get("l"), values.get("m", 1.0))
+                if model == STACKED_MIM:
+                    if plate not in lower_plates:
+                        raise AreaError(f"{card.where}: {name} has no {LOWER_MIM} of its size "
+                                        f"on its nodes to stand on")
+                    lower_plates.remove(plate)
+                    area = 0.0
+                elif model == LOWER_MIM:
+                    lower_plates.append(plate)
                 tally.devices.append(Device(here, chain, model, kind, area))
             else:
                 raise AreaError(f"{card.where}: no subcircuit {model} for {name}")
@@ -580,9 +605,13 @@ def figures(library, globals_, top=TOP):
     stage = expand(library, "stage", excluded=set(DRAWN), globals_=globals_).devices
     comparators = inside(tally, "comparator")
     comparator_count = len({item.path[:item.chain.index("comparator")] for item in comparators})
+    decoupling = inside(tally, "refbuf_decoupling")
+    decoupling_count = len({item.path[:item.chain.index("refbuf_decoupling")] for item in decoupling})
     parts = [Row("stage", "one stage cell", 1, len(stage), *summed(stage, ROUTING)),
              Row("comparators", "every comparator", comparator_count, len(comparators),
-                 *summed(comparators, ROUTING))]
+                 *summed(comparators, ROUTING)),
+             Row("decoupling", "reference decoupling", decoupling_count, len(decoupling),
+                 *summed(decoupling, ROUTING))]
 
     device_total = sum(row.device for row in rows)
     estimate_total = sum(row.estimate for row in rows)

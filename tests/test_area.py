@@ -47,6 +47,25 @@ def test_mim_rule_splits_plates_over_the_kit_limit():
     assert device_area("sky130_fd_pr__cap_mim_m3_2", {"w": 100, "l": 100}, "t")[1] == pytest.approx(16 * 26.0 ** 2)
 
 
+def test_stacked_mim_adds_no_area(tmp_path):
+    lower = "x1 a b sky130_fd_pr__cap_mim_m3_1 w=20 l=10"
+    upper = "x2 b a sky130_fd_pr__cap_mim_m3_2 w=20 l=10"
+    devices = chip(f"{lower}\n{upper}", tmp_path).devices
+    assert [item.area for item in devices] == pytest.approx([21.0 * 11.0, 0.0])
+    # with the plates the other way round, the upper one finds no plate to stand on
+    with pytest.raises(AreaError, match="stand on"):
+        chip(f"{upper}\n{lower}", tmp_path)
+
+
+@pytest.mark.parametrize("upper", ["x2 a b sky130_fd_pr__cap_mim_m3_2 w=10 l=20",
+                                   "x2 a c sky130_fd_pr__cap_mim_m3_2 w=20 l=10",
+                                   "x2 a b sky130_fd_pr__cap_mim_m3_2 w=20 l=10\n"
+                                   "x3 a b sky130_fd_pr__cap_mim_m3_2 w=20 l=10"])
+def test_stacked_mim_needs_its_own_lower_plate(upper, tmp_path):
+    with pytest.raises(AreaError, match="stand on"):
+        chip(f"x1 a b sky130_fd_pr__cap_mim_m3_1 w=20 l=10\n{upper}", tmp_path)
+
+
 def test_resistor_rule_adds_both_heads_and_takes_width_from_the_name():
     assert device_area("sky130_fd_pr__res_high_po", {"w": 0.69, "l": 26.5}, "t")[1] == pytest.approx(
         1.49 * 30.82)
