@@ -41,7 +41,6 @@ echo "pd_current_ua = $&current"
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
-rusage cputime
 quit 0
 .endc
 .end

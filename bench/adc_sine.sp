@@ -51,7 +51,6 @@ wrdata sine.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
 * references and the amplify edge, for the reference error at each amplify end
 let vref = v(xdut.refp) - v(xdut.refn)
 wrdata references.txt vref v(xdut.cm) v(xdut.p2e)
-rusage cputime
 quit 0
 .endc
 .end
