@@ -5,7 +5,7 @@
 * on its own supply source v<group> (node vdd_<group>), so that a deck can
 * average the current of each. The deck gives the pd and reset sources. The
 * logic runs in d_cosim, whose bridges draw nothing from a supply, and is left
-* out, so the decisions c1h to f3 are left open. The reference, clock and trim
+* out, so the decisions c1h to f3 are left open. The bandgap, clock and trim
 * sources are outside every group, as in the converter runs.
 .include circuit/subadc.spice
 .include circuit/flash.spice
@@ -25,23 +25,22 @@ vsubadcs   vdd_subadcs   0  {vdd}
 vflash     vdd_flash     0  {vdd}
 vbias      vdd_bias      0  {vdd}
 vclock     vdd_clock     0  {vdd}
+vrefbuf    vdd_refbuf    0  {vdd}
 
 .control
-set groups = ( capshare opamp1 subadc1 mdac opamp2 subadcs flash bias clock )
+set groups = ( capshare opamp1 subadc1 mdac opamp2 subadcs flash bias clock refbuf )
 .endc
 
 * ------------------------------------------------------------------------------
-* References, clock, trim and input
+* Bandgap, clock, trim and input
 * ------------------------------------------------------------------------------
-vcms     vcm_src  0      0.9
-vrps     vrp_src  0      1.3
-vrns     vrn_src  0      0.5
-rcm      vcm_src  vcm    50
-rrp      vrp_src  vrefp  50
-rrn      vrn_src  vrefn  50
-xdecp    vrefp    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecn    vrefn    0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecm    vcm      0      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vbgs     vbg_src  0      1.2
+rbg      vbg_src  vbg    10k
+
+* observation pins, at most 10 pF each
+cpinp    pinp     0      10p
+cpinn    pinn     0      10p
+cpinm    pinm     0      10p
 
 vclk     clk_src  0      pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period})
 rclk     clk_src  clk    50
@@ -60,7 +59,7 @@ rinp     inp_src  vinp   50
 rinn     inn_src  vinn   50
 
 * ------------------------------------------------------------------------------
-* Clocks and bias
+* Clocks, bias and references
 * ------------------------------------------------------------------------------
 * the hold gates of the top level, on the clock generator's supply
 xhold    pd reset hold_n vdd_clock 0 nor2 wn=0.42 wp=1.68
@@ -68,6 +67,7 @@ xholdb   hold_n hold vdd_clock 0 inv wn=0.42 wp=0.84
 xclock   clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pm pmb pp ppb pdx pdxb vdd_clock 0 clockgen
 
 xbias    pd trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 ib5 ib6 itest vdd_bias 0 bias
+xref     vbg pd vrefp vrefn vcm pinp pinn pinm vdd_refbuf 0 refbuf
 
 * ------------------------------------------------------------------------------
 * Stage 1

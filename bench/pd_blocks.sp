@@ -31,7 +31,6 @@ set num_threads=1
 foreach group $groups
   save v{$group}#branch
 end
-save vcms#branch vrps#branch vrns#branch
 tran 0.05n $&tstop 0 0.2n
 
 * ------------------------------------------------------------------------------
@@ -62,21 +61,6 @@ end
 echo "total over periods 8 to 10 $&early_total uA, over 10 to 12 $&late_total uA"
 echo "pd_total_ua = $&pd_total_ua"
 
-* ------------------------------------------------------------------------------
-* Reference currents
-* ------------------------------------------------------------------------------
-* current that the vcm, vrefp and vrefn sources deliver into the macro,
-* negative where the macro drives current back into one
-foreach source vcms vrps vrns
-  let whole = 1
-  meas tran whole avg i($source) from=$&tstart to=$&tstop
-  if whole > 0.5
-    echo "pd_blocks: the current measure of $source failed"
-    quit 1
-  end
-  let current = -whole*1e6
-  echo "pd_{$source}_ua = $&current"
-end
 quit 0
 .endc
 .end
