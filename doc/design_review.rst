@@ -243,3 +243,106 @@ taken and the test or run that covers it; doc/failures.rst has a note on each.
      - minor
      - Every stage output read 0.5 ns ahead of the next stage's edge.
      - ``model`` in CI (``model_agreement_db``, 0.75 dB at tt)
+
+4. Findings of the reference buffer and sub-sampling review
+-----------------------------------------------------------
+
+The plan of the on-chip reference buffer and the sub-sampling mode was reviewed
+by reading and hand arithmetic against the landed design, and four cases were
+shown (F15 to F18). The repairs below them were found in the landed converter
+while this work was planned, each by a run of this project. Each case is listed
+with its severity, the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F15
+     - Twelve converter runs with about 60 more transistors, plus the
+       sub-sampling runs, give about 209 CPU minutes, 104 to 118 minutes on
+       two cores.
+     - serious
+     - At most 40 transistors for the ladder opamp, buffers and power-down
+       devices; the references are discharged only in ``adc_ramp``; benches
+       that do not change with the analog corner run once; faults aim at rows
+       that run once.
+     - the CPU table of the README, made by ``make cpu`` from the clean-clone
+       run
+   * - F16
+     - 100 nF of external decoupling on vrefp takes about 156 us to charge
+       after power-down and moves the buffer's crossover to 3.5 kHz.
+     - serious
+     - vrefp, vrefn and vcm are observation pins behind about 10 kohm on chip,
+       with at most 10 pF outside and no external decoupling.
+     - ``refbuf`` (``refbuf_wake``) and ``refbuf_loops`` with the pin load in
+       place; ``adc_ramp`` (``wake``) with 10 pF on each pin
+   * - F17
+     - Read against the on-chip Vref, whose tolerance is 1%, the trim budget
+       grows to 5.4%, over the 5% row.
+     - moderate
+     - The trim reads V(itest) against the tester's own precision 0.8 V.
+     - ``trim`` (``bias_trim``); the trim procedure and datasheet, section 8
+   * - F18
+     - In power-down the CMFB presets tie every opamp output to vcm, so the
+       off opamps' leakage moves the undriven vcm towards a rail.
+     - moderate
+     - Every reference is clamped to vss in power-down, so the leakage flows
+       into the clamp, and ``adc_ramp`` starts from that state.
+     - ``adc_ramp`` (``wake``) at every corner; ``pd_blocks`` (make power),
+       which found opamp1's current after pd rises (doc/failures.rst, note 30)
+   * - R14
+     - ``logic_cosim_check`` was thought to cost about 12 CPU minutes a
+       corner. Timed alone it takes about 1 s a corner, so it was not a cost.
+     - minor
+     - Its row runs at tt alone, because the deck holds no transistor and
+       only the bridge levels follow vdd.
+     - ``logic_cosim`` at tt
+   * - R15
+     - The MDAC fault reran ``sndr_model`` at four corners with three samples,
+       12 model runs of about 2.5 CPU minutes.
+     - moderate
+     - A row of the project's own runs the model once at tt
+       (``sndr_model_tt``), and the fault is aimed at it.
+     - ``sndr_model_tt``; the fault ``mdac_missing_unit`` (29.7 dB)
+   * - R16
+     - The model's eight noisy records repeated one sampling phase, so they
+       averaged the noise but not the quantisation pattern. The ideal
+       quantiser gives 48.31 dB at that phase and 49.91 dB at phase 0.
+     - moderate
+     - Eight phases from a fixed seed; ``sndr_ideal_db`` and
+       ``sndr_worst_record_db`` are printed beside ``sndr_db``.
+     - ``model``; ``tests/test_pipeline.py``
+   * - R17
+     - The two reference units of a Vref/2 comparator were one kit instance
+       with m, so they shared one mismatch draw.
+     - minor
+     - A comparator core with one reference unit a side for Vref/4
+       (``comparator_quarter``) and two separate units for Vref/2
+       (``comparator_half``).
+     - ``comparator_flip`` and ``comparator_threshold`` at every corner
+   * - R18
+     - ``comparator_threshold`` ramped only +-40 mV around each threshold, so
+       a mismatch sample beyond it gave no figure.
+     - minor
+     - A 5 mV ramp over +-70 mV, then a 1 mV ramp around each coarse figure.
+     - ``comparator_threshold`` at every corner
+   * - R19
+     - The power-down current at ff_hot rose from 16.6 uA to 27.4 uA and was
+       not split by block.
+     - minor
+     - A bench prints the power-down current of each block group at ff_hot
+       on its own supply branch, with the reference buffer's share.
+     - ``pd_blocks`` (make power); datasheet, section 7
+   * - R20
+     - The model added each set's tracking lag as a first-order slope term and
+       let the stage-1 sub-ADC decide on a sample 3 ns away from the residue's,
+       which at 1.5 fs is beyond the redundancy.
+     - minor
+     - The model samples the sine at each set's delayed instant, and the
+       sub-ADC takes the same sample.
+     - ``tests/test_pipeline.py``; ``make sweeps`` from DC to 1.5 fs
