@@ -99,8 +99,12 @@ xmt   tail nb vss  vss sky130_fd_pr__nfet_01v8 w=9 l=1 as=2.61 ad=2.61 ps=18.58 
 * 6.4 uA at ff_hot with its gate at vdd.
 xm5   out g   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
 xm6   out nb  vss  vss sky130_fd_pr__nfet_01v8 w=34 l=1 as=9.86 ad=9.86 ps=68.58 pd=68.58
+
+* Miller capacitor, 4 pF. The 11 kohm puts the zero near the crossover:
+* with 5 kohm a DAC kick rang on into the next amplify, and the reference
+* error of adc_sine read 1.13 mV at ss_hot.
 xcc   out z   sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xrz   z   g   vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrz   z   g   vss sky130_fd_pr__res_high_po w=1.41 l=45
 
 * power-down: xm5 off, output clamped to vss
 xpu   g   pdb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -130,11 +134,11 @@ xm3   d1  d1  vss  vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 
 xm4   g   d1  vss  vss sky130_fd_pr__nfet_01v8 w=9 l=2 as=2.61 ad=2.61 ps=18.58 pd=18.58
 xmt   tail pb vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=2 as=13.05 ad=13.05 ps=90.58 pd=90.58
 
-* output stage, 170 uA
-xm5   out g   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* output stage, 170 uA; Miller capacitor and resistor as in the vrefp buffer
+xm5   out g   vss  vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xm6   out pb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=2 as=49.3 ad=49.3 ps=340.58 pd=340.58
 xcc   out z   sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xrz   z   g   vss sky130_fd_pr__res_high_po w=1.41 l=20
+xrz   z   g   vss sky130_fd_pr__res_high_po w=1.41 l=45
 
 * power-down: xm5 off, output clamped to vss
 xpd   g   pd  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
