@@ -1,4 +1,4 @@
-tracking_bandwidth: input network of a tracking set, 50 ohm source, small tones to 5 GHz
+tracking_bandwidth: input network of a tracking set, 50 ohm source, small tones to 3 GHz
 * ==============================================================================
 * tracking_bandwidth.sp  -3 dB bandwidth of the stage-1 tracking network
 * ==============================================================================
@@ -9,8 +9,9 @@ tracking_bandwidth: input network of a tracking set, 50 ohm source, small tones 
 * not sit at vin + vdd. The phases therefore start idle, which charges every
 * boost capacitor as the clock generator's gaps do, then p1 rises and the set
 * tracks through its boosted switches. The tones are applied together in one
-* transient, each a whole number of cycles in the last 100 ns, and the post
-* script takes each tone's gain across the set's capacitors there.
+* transient, each a whole number of cycles in the last 20 ns, and the post
+* script takes each tone's gain across the set's capacitors there. The set
+* settles within a few nanoseconds of the p1 edge, so 15 ns are left for it.
 .include circuit/subadc.spice
 .include circuit/stage1.spice
 
@@ -61,34 +62,28 @@ rpdx     pdx_src  pdx    50
 rpdxb    pdxb_src pdxb   50
 
 * ------------------------------------------------------------------------------
-* Input: thirteen tones from 10 MHz to 5 GHz through 50 ohm a side
+* Input: ten tones from 50 MHz to 3 GHz through 50 ohm a side
 * ------------------------------------------------------------------------------
-vtp1     inp_src  tp1    sin(0.9 {tone_v/2} 10meg)
-vtp2     tp1      tp2    sin(0 {tone_v/2} 20meg)
-vtp3     tp2      tp3    sin(0 {tone_v/2} 50meg)
-vtp4     tp3      tp4    sin(0 {tone_v/2} 100meg)
-vtp5     tp4      tp5    sin(0 {tone_v/2} 200meg)
-vtp6     tp5      tp6    sin(0 {tone_v/2} 300meg)
-vtp7     tp6      tp7    sin(0 {tone_v/2} 500meg)
-vtp8     tp7      tp8    sin(0 {tone_v/2} 700meg)
-vtp9     tp8      tp9    sin(0 {tone_v/2} 1g)
-vtp10    tp9      tp10   sin(0 {tone_v/2} 1.5g)
-vtp11    tp10     tp11   sin(0 {tone_v/2} 2g)
-vtp12    tp11     tp12   sin(0 {tone_v/2} 3g)
-vtp13    tp12     0      sin(0 {tone_v/2} 5g)
-vtn1     inn_src  tn1    sin(0.9 {-tone_v/2} 10meg)
-vtn2     tn1      tn2    sin(0 {-tone_v/2} 20meg)
-vtn3     tn2      tn3    sin(0 {-tone_v/2} 50meg)
-vtn4     tn3      tn4    sin(0 {-tone_v/2} 100meg)
-vtn5     tn4      tn5    sin(0 {-tone_v/2} 200meg)
-vtn6     tn5      tn6    sin(0 {-tone_v/2} 300meg)
-vtn7     tn6      tn7    sin(0 {-tone_v/2} 500meg)
-vtn8     tn7      tn8    sin(0 {-tone_v/2} 700meg)
-vtn9     tn8      tn9    sin(0 {-tone_v/2} 1g)
-vtn10    tn9      tn10   sin(0 {-tone_v/2} 1.5g)
-vtn11    tn10     tn11   sin(0 {-tone_v/2} 2g)
-vtn12    tn11     tn12   sin(0 {-tone_v/2} 3g)
-vtn13    tn12     0      sin(0 {-tone_v/2} 5g)
+vtp1     inp_src  tp1    sin(0.9 {tone_v/2} 50meg)
+vtp2     tp1      tp2    sin(0 {tone_v/2} 100meg)
+vtp3     tp2      tp3    sin(0 {tone_v/2} 200meg)
+vtp4     tp3      tp4    sin(0 {tone_v/2} 300meg)
+vtp5     tp4      tp5    sin(0 {tone_v/2} 500meg)
+vtp6     tp5      tp6    sin(0 {tone_v/2} 700meg)
+vtp7     tp6      tp7    sin(0 {tone_v/2} 1g)
+vtp8     tp7      tp8    sin(0 {tone_v/2} 1.5g)
+vtp9     tp8      tp9    sin(0 {tone_v/2} 2g)
+vtp10    tp9      0      sin(0 {tone_v/2} 3g)
+vtn1     inn_src  tn1    sin(0.9 {-tone_v/2} 50meg)
+vtn2     tn1      tn2    sin(0 {-tone_v/2} 100meg)
+vtn3     tn2      tn3    sin(0 {-tone_v/2} 200meg)
+vtn4     tn3      tn4    sin(0 {-tone_v/2} 300meg)
+vtn5     tn4      tn5    sin(0 {-tone_v/2} 500meg)
+vtn6     tn5      tn6    sin(0 {-tone_v/2} 700meg)
+vtn7     tn6      tn7    sin(0 {-tone_v/2} 1g)
+vtn8     tn7      tn8    sin(0 {-tone_v/2} 1.5g)
+vtn9     tn8      tn9    sin(0 {-tone_v/2} 2g)
+vtn10    tn9      0      sin(0 {-tone_v/2} 3g)
 rinp     inp_src  vinp   50
 rinn     inn_src  vinn   50
 
@@ -112,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 
 * set A, pp low
-tran 2p 205n 0 10p
+tran 5p 40n 0 15p
 let source = v(inp_src) - v(inn_src)
 let held = (v(xstage1.xsets.flipap) + v(xstage1.xsets.dacap))/2 - v(xstage1.xsets.plateap)
 + - (v(xstage1.xsets.flipan) + v(xstage1.xsets.dacan))/2 + v(xstage1.xsets.platean)
@@ -121,7 +116,7 @@ wrdata tracking_a.txt source held
 * set B, pp high
 alterparam setb=1
 reset
-tran 2p 205n 0 10p
+tran 5p 40n 0 15p
 let source = v(inp_src) - v(inn_src)
 let held = (v(xstage1.xsets.flipbp) + v(xstage1.xsets.dacbp))/2 - v(xstage1.xsets.platebp)
 + - (v(xstage1.xsets.flipbn) + v(xstage1.xsets.dacbn))/2 + v(xstage1.xsets.platebn)

@@ -10,8 +10,8 @@ import numpy as np
 
 from model.measure import MeasurementError, column, read_table
 
-WINDOW_S = 100e-9
-GRID_POINTS = 2 ** 14
+WINDOW_S = 20e-9
+GRID_POINTS = 2 ** 12
 TONE_FRACTION = 0.1
 MIN_TONES = 4
 # The lowest tone must lag by far less than this, or the response is inverted
@@ -43,20 +43,30 @@ def tone_gains(time, source, response, window=WINDOW_S, points=GRID_POINTS):
 
 
 def bandwidth_hz(frequencies, gains):
-    """Frequency at which the gain has fallen 3 dB below that of the lowest tone.
+    """Frequency at which the gain has fallen 3 dB below its DC value.
 
-    Between the two tones around the crossing, the inverse power gain is taken
-    as straight against frequency squared, which is exact for one pole.
+    The inverse power gain of one pole is a straight line against frequency
+    squared. The DC value is that line through the two lowest tones, taken
+    back to zero, so that a lowest tone near the pole does not raise the
+    figure. Between the two tones around the crossing the same line is used.
     """
-    inverse = (np.abs(gains[0]) / np.abs(gains)) ** 2
+    inverse = 1.0 / np.abs(gains) ** 2
+    squared = np.asarray(frequencies, dtype=float) ** 2
+    slope = (inverse[1] - inverse[0]) / (squared[1] - squared[0])
+    at_dc = inverse[0] - slope * squared[0]
+    if not at_dc > 0:
+        raise MeasurementError("the two lowest tones give no DC gain")
+    inverse = inverse / at_dc
     beyond = np.flatnonzero(inverse >= 2.0)
     if beyond.size == 0:
         raise MeasurementError(f"the gain stays within 3 dB up to {frequencies[-1] * 1e-6:.0f} MHz")
     upper = beyond[0]
+    if upper == 0:
+        raise MeasurementError("the gain is 3 dB down at the lowest tone")
     lower = upper - 1
     share = (2.0 - inverse[lower]) / (inverse[upper] - inverse[lower])
-    squared = frequencies[lower] ** 2 + share * (frequencies[upper] ** 2 - frequencies[lower] ** 2)
-    return float(math.sqrt(squared))
+    crossing = squared[lower] + share * (squared[upper] - squared[lower])
+    return float(math.sqrt(crossing))
 
 
 def delay_s(frequencies, gains):

@@ -14,10 +14,10 @@ from model import post_tracking
 from model.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-TONES_HZ = (10e6, 20e6, 50e6, 100e6, 200e6, 300e6, 500e6, 700e6, 1e9, 1.5e9, 2e9, 3e9, 5e9)
+TONES_HZ = (50e6, 100e6, 200e6, 300e6, 500e6, 700e6, 1e9, 1.5e9, 2e9, 3e9)
 
 
-def record(corner_hz, delay=0.0, sign=1.0, tones=TONES_HZ, stop=205e-9):
+def record(corner_hz, delay=0.0, sign=1.0, tones=TONES_HZ, stop=40e-9):
     """Uneven time points, a sum of tones, and their response through one pole and a delay."""
     steps = np.random.default_rng(7).uniform(2e-12, 10e-12, int(stop / 5e-12))
     time = np.concatenate([[0.0], np.cumsum(steps)])
@@ -45,7 +45,7 @@ def test_bandwidth_of_one_pole():
 def test_delay_is_the_pole_lag_plus_the_delay():
     table = record(800e6, delay=30e-12)
     frequencies, gains = post_tracking.tone_gains(table["time"], table["source"], table["held"])
-    expected = 30e-12 + math.atan(10e6 / 800e6) / (2 * math.pi * 10e6)
+    expected = 30e-12 + math.atan(50e6 / 800e6) / (2 * math.pi * 50e6)
     assert post_tracking.delay_s(frequencies, gains) == pytest.approx(expected, rel=0.02)
 
 
@@ -67,13 +67,13 @@ def test_inverted_response_fails():
 
 
 def test_response_within_3_db_to_the_last_tone_fails():
-    table = record(20e9)
+    table = record(40e9)
     frequencies, gains = post_tracking.tone_gains(table["time"], table["source"], table["held"])
     with pytest.raises(MeasurementError):
         post_tracking.bandwidth_hz(frequencies, gains)
 
 
-@pytest.mark.parametrize("tones, stop", [((10e6, 20e6), 205e-9), (TONES_HZ, 80e-9), ((), 205e-9)])
+@pytest.mark.parametrize("tones, stop", [((50e6, 100e6), 40e-9), (TONES_HZ, 15e-9), ((), 40e-9)])
 def test_too_few_tones_or_a_short_record_fails(tones, stop):
     table = record(800e6, tones=tones, stop=stop)
     with pytest.raises(MeasurementError):
@@ -106,3 +106,10 @@ def test_post_script_without_a_table_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "bandwidth_mhz" not in result.stdout
+
+
+def test_pole_below_the_lowest_tone_fails():
+    table = record(20e6)
+    frequencies, gains = post_tracking.tone_gains(table["time"], table["source"], table["held"])
+    with pytest.raises(MeasurementError):
+        post_tracking.bandwidth_hz(frequencies, gains)
