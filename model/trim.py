@@ -153,29 +153,54 @@ quit 0
 """
 
 
-def reading_steps(vdd, temperature, quantity, prefix, codes):
-    """Control lines that read one quantity at every code listed."""
-    lines = [f"option temp={temperature}", f"alter vsupply dc={vdd}"]
-    for code in codes:
-        for bit, level in enumerate(code_bits(code)):
-            lines.append(f"alter vtrim{bit} dc={level * vdd}")
-        lines += ["destroy all", "op", f"let reading = {quantity}",
-                  f'echo "{prefix}_{code} = $&reading"']
+def set_code(code, vdd):
+    """Control lines that drive the trim pins with one code from a supply of vdd."""
+    return [f"alter vtrim{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
+
+
+def trim_steps(vdd):
+    """Control lines of the trim and of the readings with the code it picks.
+
+    V(itest) and ib_s1 are read together at every code at the trim supply,
+    and the code whose V(itest) lies nearest to the tester's 0.8 V is picked
+    in the deck, so that ib_s1 is then read at that code and at the middle
+    code alone. Each reading is printed under its code, and the figures take
+    their own pick from the printed V(itest), so a deck that picked another
+    code leaves a reading missing and fails.
+    """
+    lines = [f"option temp={TRIM_TEMP}", f"alter vsupply dc={TRIM_VDD}",
+             "let picked = -1", "let distance = 1e9"]
+    for code in range(CODES):
+        lines += set_code(code, TRIM_VDD)
+        lines += ["destroy all", "op",
+                  "let reading = v(itest)", f'echo "itest_{code} = $&reading"',
+                  "let reading = i(vsense)", f'echo "ibtrim_{code} = $&reading"',
+                  f"let reading = abs(v(itest)/{TESTER_REFERENCE_V} - 1)",
+                  "if reading < distance",
+                  "  let distance = reading",
+                  f"  let picked = {code}",
+                  "end"]
+    lines.append(f"alter vsupply dc={vdd}")
+    for code in range(CODES):
+        lines += [f"if picked = {code}"] + ["  " + line for line in set_code(code, vdd)] + ["end"]
+    for temperature, prefix in ((TRIM_TEMP, "ib"), (COLD_TEMP, "cold"), (HOT_TEMP, "hot")):
+        lines += [f"option temp={temperature}", "destroy all", "op",
+                  "let reading = i(vsense)", f'echo "{prefix}_$&picked = $&reading"']
+    lines += [f"option temp={TRIM_TEMP}", f"if picked <> {MIDDLE_CODE}"]
+    lines += ["  " + line for line in set_code(MIDDLE_CODE, vdd)]
+    lines += ["  destroy all", "  op", "  let reading = i(vsense)",
+              f'  echo "ib_{MIDDLE_CODE} = $&reading"', "end"]
     return lines
 
 
-PREFIXES = ("itest", "ibtrim", "ib", "cold", "hot")
+def reading_names(code):
+    """Names of the readings that the figures take with the picked code."""
+    return list(dict.fromkeys([f"ib_{code}", f"ib_{MIDDLE_CODE}", f"cold_{code}", f"hot_{code}"]))
 
 
 def trim_deck(header, netlist, vdd):
-    codes = range(CODES)
-    steps = (reading_steps(TRIM_VDD, TRIM_TEMP, "v(itest)", "itest", codes)
-             + reading_steps(TRIM_VDD, TRIM_TEMP, "i(vsense)", "ibtrim", codes)
-             + reading_steps(vdd, TRIM_TEMP, "i(vsense)", "ib", codes)
-             + reading_steps(vdd, COLD_TEMP, "i(vsense)", "cold", codes)
-             + reading_steps(vdd, HOT_TEMP, "i(vsense)", "hot", codes))
     return DECK.format(header=header, netlist=netlist, trim_vdd=TRIM_VDD,
-                       resistor=TEST_RESISTOR, steps="\n".join(steps))
+                       resistor=TEST_RESISTOR, steps="\n".join(trim_steps(vdd)))
 
 
 def run_deck(text, folder):
@@ -304,8 +329,11 @@ def trim_bench():
         raise TrimError("the netlist holds no subcircuit bias")
 
     output = run_deck(trim_deck(header, netlist, vdd), folder)
-    names = [f"{prefix}_{code}" for prefix in PREFIXES for code in range(CODES)]
-    result = figures(parse_values(output, names))
+    names = [f"{prefix}_{code}" for prefix in ("itest", "ibtrim") for code in range(CODES)]
+    readings = parse_values(output, names)
+    code, _ = pick([readings[f"itest_{code}"] for code in range(CODES)])
+    readings.update(parse_values(output, reading_names(code)))
+    result = figures(readings)
 
     print(f"trimmed at {TRIM_VDD} V and {TRIM_TEMP:g} C to code {result['code']:04b}, "
           f"V(itest)/0.8 V {result['ratio']:.4f}; ib_s1 read at {vdd} V")

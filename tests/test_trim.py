@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from model.trim import (CODES, PREFIXES, TrimError, choose_code, code_bits, drift_percent,
+from model.trim import (CODES, MIDDLE_CODE, TrimError, choose_code, code_bits, drift_percent,
                         figures, main, parse_readings, parse_values, percent_error, pick,
-                        trim_deck)
+                        reading_names, trim_deck)
 
 CASES = Path(__file__).resolve().parent / "cases"
-NAMES = [f"{prefix}_{code}" for prefix in PREFIXES for code in range(CODES)]
+NAMES = [f"{prefix}_{code}" for prefix in ("itest", "ibtrim") for code in range(CODES)]
 
 
 # ------------------------------------------------------------------------------
@@ -150,9 +150,17 @@ def test_figures_reports_magnitudes_of_errors():
 def test_parse_values_reads_a_trim_log():
     text = (CASES / "trim_log.txt").read_text()
     values = parse_values(text, NAMES)
+    code, _ = pick([values[f"itest_{code}"] for code in range(CODES)])
+    assert code == 8
+    values.update(parse_values(text, reading_names(code)))
     assert values["itest_8"] == pytest.approx(0.800242)
-    assert values["ib_0"] == pytest.approx(1.2629e-05)
+    assert values["ib_8"] == pytest.approx(1.98969e-05)
     assert figures(values)["code"] == 8
+
+
+def test_reading_names_follow_the_picked_code():
+    assert reading_names(3) == ["ib_3", f"ib_{MIDDLE_CODE}", "cold_3", "hot_3"]
+    assert reading_names(MIDDLE_CODE) == [f"ib_{MIDDLE_CODE}", f"cold_{MIDDLE_CODE}", f"hot_{MIDDLE_CODE}"]
 
 
 def test_parse_values_fails_on_a_garbled_log():
@@ -170,17 +178,30 @@ def test_parse_values_fails_on_missing_or_garbled(text):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def test_trim_deck_steps_every_code_at_each_setting():
+def test_trim_deck_steps_every_code_then_reads_the_picked_one():
     deck = trim_deck("header.spice", "cells.spice", 1.7)
     assert ".include header.spice" in deck and ".include cells.spice" in deck
-    assert deck.count("\nop\n") == len(PREFIXES) * CODES
+    # 16 codes at the trim supply, the picked code at three temperatures, the middle code
+    assert sum(line.strip() == "op" for line in deck.splitlines()) == CODES + 4
     for name in NAMES:
         assert f'echo "{name} = $&reading"' in deck
+    for prefix in ("ib", "cold", "hot"):
+        assert f'echo "{prefix}_$&picked = $&reading"' in deck
     assert "option temp=27.0\nalter vsupply dc=1.8" in deck
-    assert "option temp=-40.0\nalter vsupply dc=1.7" in deck
+    assert "alter vsupply dc=1.7" in deck and "option temp=-40.0" in deck
     # code 1000 at the trim supply drives trim3 alone
-    code8 = deck.split('echo "itest_7')[1].split('echo "itest_8')[0]
+    code8 = deck.split('echo "ibtrim_7')[1].split('echo "itest_8')[0]
     assert "alter vtrim3 dc=1.8" in code8 and "alter vtrim0 dc=0.0" in code8
+    # and at the corner's supply once picked
+    picked8 = deck.split("if picked = 8")[1].split("end")[0]
+    assert "alter vtrim3 dc=1.7" in picked8 and "alter vtrim2 dc=0.0" in picked8
+
+
+def test_a_deck_that_picked_another_code_fails():
+    text = (CASES / "trim_log.txt").read_text().replace("ib_8 = ", "ib_9 = ")
+    values = parse_values(text, NAMES)
+    with pytest.raises(TrimError):
+        parse_values(text, reading_names(8))
 
 
 # ------------------------------------------------------------------------------
