@@ -3,11 +3,11 @@ comparator thresholds of the sub-ADC and the flash
 * comparator_threshold.sp  DC threshold of every comparator use
 * ==============================================================================
 * Each comparator use sees its own slow differential ramp, one step a
-* conversion. A coarse ramp of 5 mV steps crosses +-70 mV around the nominal
+* conversion. A coarse ramp of 10 mV steps crosses +-70 mV around the nominal
 * threshold, six times the offset sigma of the mismatch samples, and a fine
-* ramp of 1 mV steps then crosses +-8 mV around the coarse figure. The
-* threshold is the input at the first conversion that decides high, less half
-* a step.
+* ramp of 1 mV steps then crosses from 13 mV below the coarse figure to 3 mV
+* above it. The threshold is the input at the first conversion that decides
+* high, less half a step.
 .include circuit/subadc.spice
 .include circuit/flash.spice
 
@@ -46,7 +46,7 @@ rp2   p2s   p2  50
 * coarse ramp's three extra steps cover the first decision, which is not
 * taken, and the comparators' memory of it.
 .param span    = 0.07
-.param step    = 5m
+.param step    = 10m
 .param steps   = {2*span/step + 3}
 .param tend    = {steps*100n}
 .param slope   = {step/100n}
@@ -120,10 +120,10 @@ save hip hin lip lin f3p f3n f2p f2n f1p f1n hch lcl a3 b2 c1
 * Coarse and fine ramps
 * ------------------------------------------------------------------------------
 * Each use's figure is the ramp input when its output rises, first after the
-* first decision, which is not taken. The fine ramp starts 8 mV below the
-* coarse figure. A measure that does not run leaves -1e9, which ends the run.
-compose spans values 0.07 8e-3
-compose steps values 5e-3 1e-3
+* first decision, which is not taken. The fine ramp starts 13 mV below the
+* coarse figure, one coarse step and the untaken first decision lower. A measure that does not run leaves -1e9, which ends the run.
+compose spans values 0.07 6.5e-3
+compose steps values 10e-3 1e-3
 let coarse = vector(5)
 let fine = vector(5)
 let pass = 0
@@ -134,7 +134,7 @@ while pass < 2
   if pass = 1
     let k = 0
     foreach use $uses
-      let from = coarse[k] - 8e-3
+      let from = coarse[k] - 13e-3
       alterparam {$use}_from = $&from
       let k = k + 1
     end
@@ -181,13 +181,13 @@ end
 * ------------------------------------------------------------------------------
 * Thresholds
 * ------------------------------------------------------------------------------
-* A fine figure more than 7.5 mV from the coarse one means that the two
+* A fine figure more than 12.5 mV from the coarse one means that the two
 * ramps disagree.
 let k = 0
 foreach use $uses
   let figure = 1000*fine[k] - 0.5
   let distance = abs(fine[k] - coarse[k])
-  if distance > 7.5e-3
+  if distance > 12.5e-3
     echo "error: the fine ramp of $use missed its threshold"
     quit 1
   end
