@@ -10,7 +10,9 @@ adc_overrange: whole converter converting a sine 2 dB over full scale
 .param over_v  = {amplitude_v*pow(10, overrange_db/20)}
 .param tsample = {tclock + sample_delay_ns*1e-9}
 .param fin     = {clock_hz*signal_bin/samples}
-.param tstop   = {tclock + (warmup_periods + overrange_samples + 8)*period}
+* The first valid code is read 8 periods into the run (reset, synchroniser
+* and latency), so the record of the last codes starts 2 codes after it.
+.param tstop   = {tclock + (warmup_periods + overrange_samples + 4)*period}
 .csparam tstop = {tstop}
 
 * reset for the first two periods, power-down off

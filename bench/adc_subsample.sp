@@ -7,7 +7,9 @@ adc_subsample: whole converter converting a -1 dBFS sine at 43/64 fs, alias at 2
 
 .param tsample = {tclock + sample_delay_ns*1e-9}
 .param fin     = {clock_hz*subsample_bin/samples}
-.param tstop   = {tclock + (warmup_periods + samples + 8)*period}
+* The first valid code is read 8 periods into the run (reset, synchroniser
+* and latency), so the record of the last codes starts 2 codes after it.
+.param tstop   = {tclock + (warmup_periods + samples + 4)*period}
 .csparam tstop = {tstop}
 
 * reset for the first two periods, power-down off
