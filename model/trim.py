@@ -161,12 +161,10 @@ def set_code(code, vdd):
 def trim_steps(vdd):
     """Control lines of the trim and of the readings with the code it picks.
 
-    V(itest) and ib_s1 are read together at every code at the trim supply,
-    and the code whose V(itest) lies nearest to the tester's 0.8 V is picked
-    in the deck, so that ib_s1 is then read at that code and at the middle
-    code alone. Each reading is printed under its code, and the figures take
-    their own pick from the printed V(itest), so a deck that picked another
-    code leaves a reading missing and fails.
+    The deck picks the code itself, so that ib_s1 is read at that code and at
+    the middle code alone. Each reading is printed under its code and the
+    figures pick again from the printed V(itest), so a deck that picked
+    another code leaves a reading missing and fails.
     """
     lines = [f"option temp={TRIM_TEMP}", f"alter vsupply dc={TRIM_VDD}",
              "let picked = -1", "let distance = 1e9"]
