@@ -329,7 +329,8 @@ with its severity, the fix taken and the test or run that covers it.
      - ``comparator_threshold`` ramped only +-40 mV around each threshold, so
        a mismatch sample beyond it gave no figure.
      - minor
-     - A 5 mV ramp over +-70 mV, then a 1 mV ramp around each coarse figure.
+     - A 10 mV ramp over +-70 mV, then a 1 mV ramp from 13 mV below each
+       coarse figure to 3 mV above it.
      - ``comparator_threshold`` at every corner
    * - R19
      - The power-down current at ff_hot rose from 16.6 uA to 27.4 uA and was
@@ -346,3 +347,17 @@ with its severity, the fix taken and the test or run that covers it.
      - The model samples the sine at each set's delayed instant, and the
        sub-ADC takes the same sample.
      - ``tests/test_pipeline.py``; ``make sweeps`` from DC to 1.5 fs
+   * - R21
+     - The clean-clone sign-off with the reference buffer took 276 CPU
+       minutes and 40.8 minutes on 8 cores, over the 160 CPU minutes and 30
+       minutes of F15. ``tracking_bandwidth`` alone took 2 minutes a corner,
+       and the trim 80 operating points a run.
+     - serious
+     - Ten tones over a 20 ns window for the tracking bandwidth, a trim deck
+       that reads 20 operating points, a coarser first ramp in
+       ``comparator_threshold`` and shorter sine decks. A looser truncation
+       tolerance and wider step limits were tried and not taken, because
+       they moved codes or figures (doc/failures.rst, note 35). The sign-off
+       is still over its budget, and ``ci_cpu`` is listed in
+       ``signoff/pending``.
+     - the CPU table of the README from the clean-clone run

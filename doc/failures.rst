@@ -364,3 +364,91 @@ towards the 27 uA of the operating point over several microseconds. This is
 not mended yet: opamp1 is drawn, and a pfet or transmission-gate pull-up of
 cmc and vbp in power-down would change its layout. It is listed in
 ``signoff/pending``.
+
+31. Single-stage vrefp buffer 4 mV low at ss_cold
+-------------------------------------------------
+
+The first vrefp buffer was one stage with a pfet mirror load. At ss_cold its
+output sat 4 mV below 1.3 V, because the mirror's output device had only
+0.4 V of vdd - vrefp while its diode had a full Vsg, which took half of the
+1% that vrefp - vrefn may lose. The buffer is now two stages: the first-stage
+mirror runs at the current density of the pfet output device, so its balanced
+output is the gate voltage that device needs. vrefp - vrefn now lies within
+0.30% of 0.8 V at every corner (``refbuf``, CI).
+
+32. Reference buffer output devices that leaked in power-down
+-------------------------------------------------------------
+
+A 150 um low-threshold pfet of l = 0.5 um as the vrefp output device leaked
+6.4 uA at ff_hot with its gate at vdd, twice the 3 uA budget of the whole
+reference buffer in power-down. The output pfets are now l = 1 um, and the
+buffer draws 2.36 uA in power-down at ff_hot (``refbuf``, CI). The first
+vrefn buffer had a 4.5/0.5 um nfet mirror whose flicker noise alone put
+0.2 mV rms on vrefp - vrefn; the mirror is 9/2 um now.
+
+33. Reference kick rang into the next amplify at ss_hot
+-------------------------------------------------------
+
+With 5 kohm in series with each buffer's 4 pF Miller capacitor, the zero sat
+well above the loop's crossover, and the kick of a stage-1 DAC rang on into
+the next amplify. ``adc_sine`` read 1.13 mV for the spread of vrefp - vrefn at
+the amplify ends at ss_hot, against the 1 mV row of the project's own. The
+resistor is 11 kohm now, near the crossover, and the vrefn output nfet is
+60 um wide. The spread reads 0.55 mV at ss_cold and 0.62 mV at ss_hot, with
+75 to 103 degrees of margin in every loop at every corner (CI).
+
+34. Set A of stage 1 fitted with a 2.6% gain error in one mismatch sample
+-------------------------------------------------------------------------
+
+In the CI run with the reference buffer, the model's block run of ss_cold
+mismatch sample 2 gave set A a gain of 1.948 and a DAC step of 775 mV with a
+fit residual of 1.80 mV rms, against 1.998 and 0.30 mV for set B, and
+``sndr_model`` read 46.61 dB there (the row is 46 dB). The residuals show
+the samples that set A took at the middle DAC level 4.1 mV apart from those
+at the outer levels, a three-level DAC error that the model's single DAC step
+cannot carry, so the least-squares fit of eight samples at four input levels
+spread it into the gain. The same pattern, smaller, is in ss_cold sample 1
+(1.23 mV rms) and the two ss_hot samples (0.65 mV and 0.78 mV), and it was not
+in the run with ideal references (at most 0.40 mV rms). It is not a matter
+of mismatch alone. In the model run of ``make sweeps`` at ss_cold without
+mismatch, set A fits a gain of 1.9636 with 1.43 mV rms left, against 1.9958
+and 0.19 mV for set B, and the model's SNDR there is the lowest of the four
+corners (47.26 dB, and 45.2 dB above the clock frequency). The clean-clone CI
+run of commit 4560de3 gave the same 1.948 and 1.80 mV at ss_cold sample 2.
+Its cause has not been traced yet, and the model has no middle-level DAC
+term yet. Both are listed in ``signoff/pending``.
+
+35. Sign-off over its CPU budget
+--------------------------------
+
+The clean-clone sign-off with the reference buffer took 276 CPU minutes and
+40.8 minutes of wall time on 8 cores, against the 160 CPU minutes and 30
+minutes that keep a 2-core machine inside CI's limit. The 12 converter runs
+took 179 of those minutes. Three attempts were made, each with its result.
+
+* Short benches. ``tracking_bandwidth`` takes ten tones from 50 MHz over a
+  20 ns window in place of thirteen from 10 MHz over 100 ns (117 s to about
+  15 s a corner), the trim deck picks its code itself and reads 20 operating
+  points in place of 80 (9 s to 3 s a run, the same figures to the printed
+  digit on the samples compared), ``comparator_threshold`` ramps 33
+  conversions in place of 50, and the converter's sine records end four
+  periods after the record in place of eight.
+* Step limits where a figure is read from a waveform. A 2 ns limit with a
+  dense train of time points around the reading, in the slow run of
+  ``stage1_settling``, moved its figure from 0.308 mV to 0.437 mV at ss_cold,
+  and a 1 ns or 2 ns limit in the model's front-end run moved the stage-1 set
+  gains by up to 0.6% (1.9956 to 2.0073 at tt). Both were left as they were.
+* The truncation tolerance of the converter runs. ngspice sets trtol to 1 in
+  a deck with XSPICE devices, d_cosim and its bridges among them.
+  ``set xtrtol=2`` ran adc_sine at ss_cold in 865 CPU seconds against 1060,
+  but moved code 61 of the record from 164 to 165 (48.17 dB against 48.54
+  dB). A run of the committed settings with reltol tightened to 1e-4 (2084 CPU
+  seconds) gave every one of the 64 codes of the committed run, so the
+  committed setting is converged at that code and xtrtol=2 is not. It was not
+  taken.
+
+The clean-clone run after the first attempt took 248.5 CPU minutes and
+39.7 minutes on 8 cores (README, section 3). The converter runs are limited
+by the truncation error in the 6 ns after each clock edge, where 87% of the
+time points fall 7 ps to 40 ps apart, and no setting tried moves that without
+moving codes. The row ``ci_cpu`` stays in ``signoff/pending`` with that figure.

@@ -1,12 +1,14 @@
 # ALECS
 
 ALECS is an 8-bit, 10 MS/s pipeline ADC hard macro on SKY130 at 1.8 V, made for the receive path of an
-ultrasonic flow meter. It takes a 1.6 Vpp differential input around Vcm = 0.9 V, with references Vrefp = 1.3 V
-and Vrefn = 0.5 V, and delivers code[7:0] with a valid flag. It has no sample-and-hold amplifier. Two sets of
-sampling capacitors take turns as the capacitors of the first multiplying DAC, so that one set tracks the input
-while the other holds its sample for the stage-1 sub-ADC and is then amplified without being sampled again. One
-master switch sets the sampling instant of both sets. Five scaled 1.5-bit stages and a 2-bit flash follow, and
-the raw decisions are retimed and corrected in SystemVerilog.
+ultrasonic flow meter. It takes a 1.6 Vpp differential input around Vcm = 0.9 V and one 1.2 V reference voltage
+(vbg) from the chip's bandgap, from which it makes its own Vrefp = 1.3 V, Vrefn = 0.5 V and Vcm, and it delivers
+code[7:0] with a valid flag. It has no sample-and-hold amplifier. Two sets of sampling capacitors take turns
+as the capacitors of the first multiplying DAC, so that one set tracks the input while the other holds its
+charge for half a period, in which the stage-1 sub-ADC decides, and is then amplified without being sampled
+again. One master switch sets the sampling instant of both sets, and the sub-ADC samples on the same edge. Five
+scaled 1.5-bit stages and a 2-bit flash follow, and the raw decisions are retimed and corrected in
+SystemVerilog.
 
 ```
     make sine     # build the logic and convert the -1 dBFS sine at the typical corner
@@ -26,6 +28,7 @@ The converter is built from the blocks below, one SPICE subcircuit a file in `ci
                   subadc (stage 1) -- 2 bits ---------------+---------------+------------+--> logic --> code[7:0], valid
     clk, pd, reset --> clockgen --> phases to every stage
     trim[3:0] --> bias (constant-gm core, 4-bit DAC) --> every opamp, itest
+    vbg --> refbuf (ladder, three buffers, 57 pF a node) --> vrefp, vrefn, vcm of every stage
 ```
 
 | Block | Contents |
@@ -33,9 +36,10 @@ The converter is built from the blocks below, one SPICE subcircuit a file in `ci
 | capshare | sets A and B, 400 fF a side each, bootstrapped input switches, master, select, flip and DAC switches |
 | opamp1 | folded cascode with cross-coupled load, common-source second stage, Miller compensation, switched-capacitor CMFB |
 | mdac, opamp2 | flip-around MDAC of stages 2 to 6 and its telescopic opamp |
-| comparator | StrongARM latch with charge-distribution threshold, Cref/Cin as a parameter |
+| comparator | StrongARM latch with charge-distribution threshold; comparator_quarter (Vref/4) and comparator_half (Vref/2) add one or two 2 um reference units a side |
 | bias | constant-gm core on res_high_po with start-up, 4-bit current DAC, cascode mirrors, test output |
 | clockgen | non-overlapping phases with early edges, ping-pong bit, drivers, power-down gating |
+| refbuf | res_high_po ladder locked to vbg, one two-stage buffer a reference, stacked MIM decoupling, power-down clamps |
 | logic | retime, digital error correction, pd and reset synchronisers, valid |
 
 ## 2. Pins
@@ -45,7 +49,8 @@ The macro's pins are listed in the table below.
 | Pin | Direction | Function |
 |---|---|---|
 | vinp, vinn | input | differential analog input, 1.6 Vpp full scale around Vcm |
-| vrefp, vrefn, vcm | input | references, 1.3 V, 0.5 V and 0.9 V, decoupled on chip with 20 pF each |
+| vbg | input | 1.2 V from the chip's bandgap, about 10 kohm source; gate load only |
+| vrefp, vrefn, vcm | output | observation of the references (1.3 V, 0.5 V, 0.9 V) through about 10 kohm on chip; at most 10 pF outside, no decoupling |
 | clk | input | 10 MHz sampling clock |
 | pd | input | power-down, high active; bias, opamps and clocks are off |
 | reset | input | synchronous reset of the logic; the phases stop and the CMFB capacitors are preset |
@@ -57,58 +62,98 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-Every figure below names the bench and corner that made it. Unless the table says otherwise it comes from
-`signoff run` of `make test` on the final commit, with capshare and opamp1 simulated from their extracted
-layouts (Magic, capacitance only) and every other block from its schematic, with junction areas and estimated
-wire loads. The noise figure is an estimate from .noise of each amplify network plus kT/C. Model figures come
-from the behavioural model, whose parameters the model bench takes from transistor runs at the same corner.
+Every figure below names the bench and corner that made it. Unless the table says otherwise it comes from the
+clean-clone run of `.ci/run` on commit 4560de3, whose `signoff run` ended SIGNOFF PASS for `signoff/alecs.toml`
+(43 of 43 rows, the agreement goal and 3 planted faults) and for `signoff/frontend.toml`. capshare and opamp1
+are simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic,
+with junction areas and estimated wire loads. Every converter run takes its references from the on-chip buffer,
+with vbg driven through 10 kohm and 10 pF on each observation pin. The noise figure is an estimate from .noise of
+each amplify network plus kT/C. Model figures come from the behavioural model, whose parameters the model bench
+takes from transistor runs at the same corner.
 
 | Row | Figure | Limit | Bench, corner |
 |---|---|---|---|
-| sine_sndr | 48.35 dB | at least 47 dB | adc_sine, tt |
-| sine_sndr_corners (own) | 47.96 dB to 49.03 dB | at least 46 dB | adc_sine, all four corners |
+| sine_sndr | 49.28 dB | at least 47 dB | adc_sine, tt |
+| sine_sndr_corners (own) | 48.01 dB to 49.28 dB | at least 46 dB | adc_sine, all four corners |
+| subsample_sndr (own) | 48.67 dB, 48.62 dB | at least 46 dB | adc_subsample, tt and ss_cold |
+| tracking_bandwidth (own) | 175 MHz to 924 MHz | at least 50 MHz | tracking_bandwidth, all four corners |
 | overrange (own) | 1 LSB | at most 1 LSB | adc_overrange, tt and ss_cold |
-| power | 2.91 mW | at most 14 mW | adc_sine, tt |
-| wake | 1.26 us to 1.46 us | at most 2 us | adc_ramp, all four corners |
-| ramp_linearity | 0 LSB | at most 1 LSB | adc_ramp, all four corners |
-| pd_current | 27.4 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
+| ref_error (own) | 0.55 mV, 0.62 mV | at most 1 mV | adc_sine, ss_cold and ss_hot |
+| power | 4.25 mW | at most 14 mW | adc_sine, tt |
+| wake | 1.36 us to 1.76 us | at most 2 us | adc_ramp, all four corners |
+| ramp_linearity | 0 LSB to 0.87 LSB | at most 1 LSB | adc_ramp, all four corners |
+| pd_current | 23.0 uA, missed | at most 10 uA (stretch) | adc_ramp, ff_hot |
 | opamp1_gain | 62.77 dB to 64.01 dB | at least 60 dB | opamp1_loop, all four corners |
 | opamp1_stability | 77.3 deg to 88.6 deg | at least 60 deg | opamp1_loop, all four corners |
 | opamp1_cm_stability | 90.0 deg to 94.7 deg | at least 45 deg | opamp1_loop, all four corners |
 | opamp2_stability | 88.0 deg to 103.7 deg | at least 60 deg | opamp2_loop, all four corners (schematic) |
 | opamp2_cm_stability | 88.8 deg to 91.6 deg | at least 45 deg | opamp2_loop, all four corners (schematic) |
-| settling | 0.071 mV, 0.028 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
+| settling | 0.31 mV, 0.56 mV | at most 2 mV | stage1_settling, ss_cold and ss_hot |
 | frontend_settling | 0.016 mV, 0.21 mV | at most 2 mV | frontend_settling, ss_cold and ss_hot (front end alone) |
-| noise | 0.347 mV to 0.356 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C (estimate) |
+| noise | 0.364 mV to 0.379 mV rms | at most 0.6 mV rms | noise, all four corners at 125 C (estimate) |
 | bias_startup | 0.37 us to 0.64 us | at most 1 us | bias_startup, all four corners (schematic) |
 | bias_trim | 2.93% worst of 72 runs | at most 5% | trim, tt, ss_hot, ff_hot (schematic) |
 | trim_range (own) | 4 codes or more | at least 2 codes | trim, tt, ss_hot, ff_hot (schematic) |
+| refbuf_span (own) | 0.007% to 0.30% | at most 1% | refbuf, all four corners (schematic) |
+| refbuf_cm (own) | 0.15 mV to 1.86 mV | at most 20 mV | refbuf, all four corners (schematic) |
+| refbuf_power (own) | 1.34 mW | at most 1.5 mW | refbuf, tt (schematic) |
+| refbuf_pd_current (own) | 2.36 uA | at most 3 uA | refbuf, ff_hot (schematic) |
+| refbuf_wake (own) | 0.61 us to 0.83 us | at most 1 us | refbuf, all four corners (schematic) |
+| buffer loop margins (own, four rows) | 75.1 deg to 103.1 deg | at least 60 deg | refbuf_loops, all four corners (schematic) |
 | comparator_decisions (own) | 0 | 0 | comparator_flip, all four corners (schematic) |
-| stage_gain_error (own) | 0.23% to 0.58%, missed | at most 0.3% (printed) | stage_gain, all four corners (schematic) |
-| sndr_model | 46.80 dB to 49.24 dB | at least 46 dB | model, all four corners, 3 samples each (model) |
-| sndr_model_stretch | 46.80 dB, missed at 4 of 12 | at least 48 dB (stretch) | model, as above (model) |
-| model_noiseless | 49.10 dB | at least 47 dB (stretch) | model, tt (model, noise off) |
-| model_agreement_db (goal) | 0.75 dB | at most 1.5 dB | model against adc_sine, tt |
+| stage_gain_error (own) | 0.23% to 0.61%, missed | at most 0.3% (printed) | stage_gain, all four corners (schematic) |
+| sndr_model | 46.61 dB to 48.39 dB | at least 46 dB | model, all four corners, 3 samples each (model) |
+| sndr_model_stretch | 46.61 dB, missed at 7 of 12 | at least 48 dB (stretch) | model, as above (model) |
+| sndr_model_tt (own) | 48.57 dB | at least 46 dB | model, tt without mismatch (model) |
+| model_noiseless | 48.77 dB | at least 47 dB (stretch) | model, tt (model, noise off) |
+| model_agreement_db (goal) | 0.52 dB | at most 1.5 dB | model against adc_sine, tt |
 | logic_bench | 0 failures | 0 | logic_bench, Icarus |
 | logic_reset | 0 unknown bits | 0 | logic_bench, Icarus |
 | logic_route | 0 violations | 0 | logic_flow, OpenROAD on sky130hd |
 | logic_slack_slow | 0.272 ns | at least 0 | logic_flow, slow library with 5% derate |
 | logic_slack_fast | 0.118 ns | at least 0 | logic_flow, fast library with 5% derate |
 
-The comparator thresholds (own rows, within 5 mV of nominal) lie within 0.53 mV at every corner, and the
+The comparator thresholds (own rows, within 5 mV of nominal) lie within 0.79 mV at every corner, and the
 clock and logic checks report no failure. The ideal 8-bit quantiser gives 48.99 dB on the 64-sample record.
 The sampling instant moves with the corner (0.7 ns earlier at ss_cold than at tt), so codes are compared with
 the ideal quantiser at a fitted phase: `adc_overrange` fits it within 10 degrees of the stimulus phase.
 
 Four planted faults are [[fault]] entries, each a patch that the run applies to a copy: a Miller capacitor of
-opamp1 left floating in its layout script (caught by `opamp1_stability`), a missing unit capacitor in the stage
-2 to 6 MDAC (caught by `sndr_model`, whose model falls to about 30 dB), a stage-1 delay line of the logic one
-period short (caught by `logic_bench`), and a strap short in the capshare layout (caught by LVS in
-`signoff/frontend.toml`). Every one was caught in the run above.
+opamp1 left floating in its layout script (caught by `opamp1_stability`, -18.7 to -5.8 degrees of margin), a
+missing unit capacitor in the stage 2 to 6 MDAC (caught by `sndr_model_tt`, whose model falls to 29.2 dB), a
+stage-1 delay line of the logic one period short (caught by `logic_bench`, 1,754 failures), and a strap short in
+the capshare layout (caught by LVS in `signoff/frontend.toml`). Every one was caught in the run above.
+
+### Reference buffer
+
+The references are made on chip from vbg by a ladder of 13 equal res_high_po units, locked to vbg at its
+twelfth tap by a loop opamp, and one two-stage buffer a level drives vrefp, vrefn and vcm into about 57 pF of
+stacked MIM each (`circuit/refbuf.spice`, 40 transistors). vrefp, vrefn and vcm are pins for observation only,
+behind about 10 kohm on chip, with at most 10 pF outside and no decoupling. In power-down every output is clamped
+to vss, so every wake starts from a defined state. The buffers keep their own resistor bias, which starts at the
+release of pd, and their power follows the corner (0.95 mW at ss_cold to 1.83 mW at ff_hot in a run of
+`signoff sim signoff/alecs.toml refbuf refbuf_loops --corner tt,ss_cold,ss_hot,ff_hot`). The datasheet, section
+9, gives every figure at every corner. At test, V(itest) is read against the tester's own precision 0.8 V and
+not against the on-chip Vref, whose tolerance would add to the trim error.
+
+### Sub-sampling mode
+
+An input from fs/2 to fs is converted at 10 MS/s to its alias with no setting of its own. The master switch of
+the sampling sets sits at vcm and sets the instant of both sets, the stage-1 sub-ADC samples on the same early
+edge, and any difference between the two is taken up by the redundancy of the 1.5-bit stage. The mode is shown
+on transistors by `adc_subsample` (43/64 fs, 6.72 MHz, alias at 21/64 fs, -1 dBFS, 64 samples): 48.67 dB at tt
+and 48.62 dB at ss_cold, against 48.99 dB for the ideal quantiser on the same record. The tracking network of
+stage 1 (50 ohm source, bootstrapped switch and set, extracted) has its -3 dB point at 175 MHz at ss_cold and at
+924 MHz at ff_hot, against the 50 MHz (5 fs) that keeps its phase lag at fs linear and equal for both sets. On the
+model (`make sweeps`, doc/model_sweeps.md) the -1 dBFS SNDR stays between 47.6 dB and 48.5 dB from near DC to 1.5
+fs at tt, ss_hot and ff_hot, and falls from 47.2 dB to 45.2 dB over the same range at ss_cold, the corner of the
+set A fit of doc/failures.rst, note 34. No run carries clock jitter.
+
+### Drawn front end
 
 The drawn front end is signed off on its own by `signoff/frontend.toml` (SIGNOFF PASS): zero DRC errors in the
 kit's KLayout deck and Magic's rules, an LVS match, and the planted layout fault caught by LVS. The table below
-gives its layout figures from that run.
+gives its layout figures.
 
 | Block | Area | Extracted wiring |
 |---|---|---|
@@ -116,45 +161,73 @@ gives its layout figures from that run.
 | opamp1 | 49.4 um x 64.1 um, 3,168 um^2 | 528 fF |
 
 The stage-1 gain of each set was taken by `stage1_gain` at tt in the run of the drawn front end's landing
-(DAC at the middle code, +-200 mV in, read inside the kick of the stage-2 sampling edge). The parasitics
-across the sampling capacitors move the two sets apart by 0.3%.
+(DAC at the middle code, +-200 mV in, read inside the kick of the stage-2 sampling edge, ideal references). The
+parasitics across the sampling capacitors move the two sets apart by 0.3%.
 
 | Netlist | Set A | Set B | A against B |
 |---|---|---|---|
 | schematic | 2.0104 | 2.0130 | -0.13% |
 | extracted front end | 2.0056 | 2.0140 | -0.42% |
 
-The whole-converter runs were timed with one ngspice thread each, at tt, several runs sharing the 8-core
-machine, before the comparator gained four transistors (1,319 now). KLU gives the same 64 codes as Sparse 1.3
-on adc_sine at tt (49.383 dB in both, on the schematic front end), so the converter runs use it; it is kept out
-of .noise. The model bench was timed alone at tt on the same machine.
+### CPU of the sign-off
 
-| Run | Solver, front end | Transistors | Simulated time | CPU minutes |
-|---|---|---|---|---|
-| adc_sine, tt | Sparse 1.3, schematic | 1,214 | 7.8 us | 33.6 |
-| adc_ramp, tt | Sparse 1.3, schematic | 1,214 | 6.9 us | 26.5 |
-| adc_sine, tt | KLU, extracted | 1,259 | 7.8 us | 12.5 |
-| adc_ramp, tt | KLU, extracted | 1,259 | 6.9 us | 10.4 |
-| adc_overrange, tt | KLU, extracted | 1,259 | 4.6 us | 7.5 |
-| model, tt (block runs and model) | KLU for the front end | stage 1, stage 2, 15 comparators | 2.2 us and 18 short runs | 2.4 |
+The table below gives the CPU minutes of every bench in the clean-clone run above, read from /proc while the run
+went on (`python3 -m model.cpu --table FILE -- bash .ci/run`, the same accounting as `make cpu`). Each ngspice
+run has one thread, and beside the run the 8 cores carried less than a minute of other work.
 
-The converter holds 1,319 transistors against the plan's 1,200. The sign-off run of `make test` behind the
-table above took 51 minutes of wall time on the 8-core machine, which other runs shared for part of it; the
-model bench and its fault add 28 runs of about 2.5 CPU minutes each to what the converter runs already cost.
+| Configuration | Bench | Processes | CPU minutes |
+|---|---|---|---|
+| alecs | adc_sine | 6 | 63.8 |
+| alecs | adc_ramp | 5 | 52.1 |
+| alecs | model | 65 | 41.2 |
+| alecs | adc_subsample | 4 | 33.5 |
+| alecs | adc_overrange | 4 | 19.7 |
+| alecs | stage1_settling | 2 | 9.8 |
+| alecs | comparator_threshold | 4 | 7.3 |
+| alecs | trim | 144 | 3.5 |
+| alecs | fault mdac_missing_unit | 8 | 3.3 |
+| alecs | stage_gain | 4 | 2.7 |
+| alecs | comparator_flip | 4 | 2.5 |
+| alecs | logic_flow | 204 | 1.6 |
+| frontend | frontend_settling | 2 | 1.5 |
+| alecs | clockgen_check | 4 | 1.1 |
+| alecs | tracking_bandwidth | 5 | 1.0 |
+| alecs | bias_startup | 4 | 0.3 |
+| frontend | drc | 2 | 0.2 |
+| alecs | fault logic_delay_short | 3 | 0.2 |
+| alecs | logic_bench | 3 | 0.2 |
+| alecs | fault opamp1_miller_cut | 10 | 0.1 |
+| alecs | opamp2_loop | 4 | 0.1 |
+| alecs | opamp1_loop | 8 | 0.1 |
+| frontend | fault capshare_strap_short | 4 | 0.1 |
+| alecs | refbuf_loops | 4 | 0.1 |
+| alecs | refbuf | 4 | 0.0 |
+| frontend | cells | 4 | 0.0 |
+| alecs | busy | 1 | 0.0 |
+| alecs | noise | 11 | 0.0 |
+| alecs | cells | 2 | 0.0 |
+| alecs | logic_cosim_check | 1 | 0.0 |
 
-Two sweeps run outside CI and write their results to doc/. `make crossings` runs each block's shorter benches
-at the crossings of the supply, temperature and passive ranges (doc/crossings.md). `make mismatch` runs
-fixed-seed mismatch samples on the extracted front end (doc/mismatch.md). Every binding row holds at the
-crossings, and only the printed stage_gain_error reads more there (1.01% at ff, 1.7 V, 125 C). Over 30 samples
-at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and 79.4 to 83.5 degrees of margin, and the comparators make 1 to
-5 wrong decisions of 100 on the 3 mV inputs of `comparator_flip`, which their offset explains. Over 10 samples
-at ss_cold the stage-1 settling error stays between 0.001 mV and 0.28 mV, and the set A against set B gain of
-stage 1 spreads from -0.28% to -0.60% over 30 samples at tt. One of the 30 samples of `comparator_threshold`
-put the +Vref/2 flash comparator beyond the bench's 40 mV ramp, so that run gave no figure and no spread was
-printed. The comparator runs of the model bench in CI, with a 128 mV window, give the spread instead: over its
-12 mismatch samples of 15 comparators each, the offset sigma is 10.7 mV (the plan's budget is 10 mV), the
-largest offset 27.8 mV, and the hysteresis between a threshold after a high and after a low decision at most
-1.5 mV.
+The whole run took 248.5 CPU minutes (user and system time) and 39.7 minutes of wall time, against the 160 CPU
+minutes and 30 minutes of the plan, so `ci_cpu` stands in `signoff/pending`. A machine of 2 cores would need
+about two hours. The twelve converter runs take 169 of those minutes, 10 to 17 minutes each, and the model
+bench's 13 runs 41. A converter run spends 87% of its time points in the 6 ns after each clock edge, 7 ps to 40
+ps apart, where the truncation tolerance that ngspice sets with XSPICE devices in the deck (trtol 1) holds
+the step. The attempts to cut this, and why each setting
+tried was kept or left, are in doc/failures.rst, note 35.
+
+Three sweeps run outside CI and write their results to doc/, and each was run on the circuits of the commit
+above. `make crossings` runs each block's shorter benches at the crossings of the supply, temperature and
+passive ranges (doc/crossings.md). Every binding row holds there, the four buffer loops keep 75.6 degrees of
+margin or more, and only the printed stage_gain_error reads more than at the corners (1.00% at ff, 1.7 V, 125
+C). `make mismatch` runs fixed-seed mismatch samples on the extracted front end (doc/mismatch.md). Over 30
+samples at tt opamp1 keeps 62.7 dB to 65.0 dB of gain and 79.4 to 83.5 degrees of margin, and the comparators
+make 2 to 5 wrong decisions of 100 on the 3 mV inputs of `comparator_flip`, which their offset explains.
+`comparator_threshold` gives a threshold spread of 10.8 mV to 15.7 mV (sigma) for its five comparator uses, over
+the plan's 10 mV budget, with the largest offset 34 mV inside its +-70 mV ramp. Over 10 samples at ss_cold the
+stage-1 settling error stays between 0.21 mV and 0.72 mV, and the set A against set B gain of stage 1 spreads
+from -0.36% to -0.49% over 30 samples at tt. `make sweeps` runs the long records on the model
+(doc/model_sweeps.md).
 
 ### Model
 
@@ -164,38 +237,40 @@ two sampling sets of stage 1 with their tracking skew, a threshold for every com
 high decision, and the input-referred noise estimate as seeded draws. The error correction of the logic is
 repeated in its arithmetic form. The bench `model` takes every parameter from short transistor runs at the
 corner and mismatch sample of its run (`model/blocks.py`): stage 1 and stage 2 convert a 7/16 fs sine through
-the extracted front end, every comparator's threshold is found by bisection after a full-scale decision of each
-sign, and the noise comes from the .noise estimate. It then prints `sndr_db` (-1 dBFS at 61/128 fs, 8 records
-of 128 samples, noise on) and `sndr_noiseless_db` (noise off, on the stimulus of `adc_sine`). A run takes
-about 2.5 CPU minutes.
+the extracted front end with the on-chip references, every comparator's threshold is found by bisection after a
+full-scale decision of each sign, and the noise comes from the .noise estimate. It then prints `sndr_db` (-1
+dBFS at 61/128 fs, 8 records of 128 samples at 8 seeded phases, noise on) with the ideal quantiser's figure on
+the same records (`sndr_ideal_db`, 48.90 dB) and the worst single record beside it, and `sndr_noiseless_db`
+(noise off, on the stimulus of `adc_sine`). A run takes about 3 CPU minutes.
 
 The table compares the model, noise off, with `adc_sine` on the same stimulus at each corner, both without
-mismatch. Stages 2 to 6 take the parameters of stage 2. Every stage output is read 0.5 ns
-before the next stage's sampling edge, whose kick steps it by about 0.7% (doc/failures.rst, note 23), so the
-set gains here are lower than those of `stage1_gain`, which reads inside that kick.
+mismatch. Stages 2 to 6 take the parameters of stage 2. Every stage output is read 0.5 ns before the next
+stage's sampling edge, whose kick steps it by about 0.7% (doc/failures.rst, note 23).
 
 | Corner | adc_sine, transistors | Model, noise off | Model less transistors | Model, noise on, 61/128 fs |
 |---|---|---|---|---|
-| tt | 48.35 dB | 49.10 dB | +0.75 dB | 47.41 dB |
-| ss_cold | 49.03 dB | 49.27 dB | +0.24 dB | 48.03 dB |
-| ss_hot | 48.43 dB | 47.95 dB | -0.48 dB | 49.12 dB |
-| ff_hot | 47.96 dB | 48.33 dB | +0.37 dB | 46.89 dB |
+| tt | 49.28 dB | 48.77 dB | -0.52 dB | 48.57 dB |
+| ss_cold | 48.01 dB | 48.69 dB | +0.68 dB | 47.26 dB |
+| ss_hot | 48.71 dB | 47.88 dB | -0.83 dB | 47.96 dB |
+| ff_hot | 49.14 dB | 48.26 dB | -0.88 dB | 47.58 dB |
 
-The adc_sine column is from the sign-off run, and the model columns are from the model bench at each corner
-as `make sweeps` runs it; at tt the model's figures equal those of the sign-off run. The 64-sample record swings by several dB with the sampling phase (Design
-review, section 1), so the two columns are compared on exactly the same stimulus, and the model carries the
-tracking skew of each set, which moves the phase it samples at by about 5 degrees.
+The adc_sine column is from the clean-clone run, and the model columns from the model bench at each corner as
+`make sweeps` runs it on the same commit's circuits; at tt the model's figures equal those of the clean-clone
+run. The 64-sample record swings by several dB with the sampling phase (Design review, section 1), so the two
+columns are compared on exactly the same stimulus. At ss_cold the model's set A gain is 1.9636 against 1.9958
+for set B, with a fit residual of 1.43 mV rms against 0.19 mV, and at ss_cold mismatch sample 2 of the
+clean-clone run set A reads 1.948 with 1.80 mV, where `sndr_model` reads its lowest figure, 46.61 dB. The cause
+is not traced yet (doc/failures.rst, note 34, and `signoff/pending`).
 
-`make sweeps` runs the long records on the model of each corner (doc/model_sweeps.md, model only). At -1 dBFS
-the SNDR stays between 47.4 dB and 48.5 dB from 0.01 fs to 0.5 fs at every corner, with ff_hot lowest. The
-histogram DNL lies within -0.33 LSB to +0.10 LSB with no missing code, and the INL within 0.63 LSB. A Monte
-Carlo of 100 seeds at ff_hot, the worst corner of the model, draws every stage gain and DAC step with 0.11% and
-every comparator threshold with 16.5 mV on top of that corner's block parameters. The 16.5 mV is the largest
-offset sigma measured on the comparator before its mending; the mended one reads 10.7 mV (below), so the
-offsets of this Monte Carlo are pessimistic. It gives 44.80 dB at worst
-and 46.78 dB on average, and 6 of the 100 seeds fall below 46 dB. The binding row holds over its 3
-transistor-derived samples at every corner, but this Monte Carlo shows a yield loss at ff_hot that the
-specification's row does not see; the transistors were not run over 100 samples.
+`make sweeps` (doc/model_sweeps.md, model only) gives the SNDR from near DC to 1.5 fs above. The histogram DNL
+lies within -0.46 LSB to +0.14 LSB with no missing code, and the INL within 0.90 LSB (ff_hot). A Monte Carlo of
+100 seeds at ss_cold, the worst corner of the model, draws every stage gain and DAC step with 0.11% and every
+comparator threshold with 16.5 mV on top of that corner's block parameters. That is more than the 12.3 mV of
+offset sigma that the model's comparator runs give in the clean-clone run (12 mismatch samples of 15
+comparators, each against its corner's run without mismatch, largest offset 31.5 mV), so its offsets are
+pessimistic. It gives 45.23 dB at worst and 46.92 dB on average, and
+3 of the 100 seeds fall below 46 dB. The binding row holds over its 3 transistor-derived samples at every
+corner, and the transistors were not run over 100 samples.
 
 ### Logic and flow
 

@@ -37,28 +37,28 @@ The crossings are defined in signoff/crossings/crossings.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| stage-1 residue settling error at the end of amplify, full-scale step, differential, extracted | at most 2 | 0.9369 | mV | ff_lowv_hot | 0.0705 | 0.9369 | met on the schematic |
+| stage-1 residue settling error at the end of amplify, full-scale step, differential, extracted | at most 2 | 0.3494 | mV | ff_rchigh_cold | 0.0463 | 0.3494 | met on the schematic |
 
-    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79277, vslow=-0.7927, error_mv=0.0705
-    stage1_settling ff_lowv_hot: tend=8.0621e-07..8.0062e-06, vfast=-0.80253, vslow=-0.80159, error_mv=0.9369
-    stage1_settling ss_rclow_hot: tend=8.0641e-07..8.0064e-06, vfast=-0.80015, vslow=-0.79993, error_mv=0.2165
-    stage1_settling ss_rclow_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79227, vslow=-0.792, error_mv=0.2667
-    stage1_settling ff_rchigh_hot: tend=8.0611e-07..8.0061e-06, vfast=-0.80269, vslow=-0.80206, error_mv=0.6265
-    stage1_settling ff_rchigh_cold: tend=8.0602e-07..8.006e-06, vfast=-0.80302, vslow=-0.80321, error_mv=0.1893
+    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79232, vslow=-0.79263, error_mv=0.3076
+    stage1_settling ff_lowv_hot: tend=8.0621e-07..8.0062e-06, vfast=-0.8006, vslow=-0.80042, error_mv=0.1843
+    stage1_settling ss_rclow_hot: tend=8.0641e-07..8.0064e-06, vfast=-0.79991, vslow=-0.80007, error_mv=0.1659
+    stage1_settling ss_rclow_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79214, vslow=-0.7924, error_mv=0.2598
+    stage1_settling ff_rchigh_hot: tend=8.0611e-07..8.0061e-06, vfast=-0.79973, vslow=-0.79968, error_mv=0.0463
+    stage1_settling ff_rchigh_cold: tend=8.0597e-07..8.006e-06, vfast=-0.8018, vslow=-0.80215, error_mv=0.3494
 
 ## stage_gain
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain error of stages 2 to 6 at the end of amplify, +-450 mV differential output | at most 0.3 | 1.0055 | % | ff_lowv_hot | 0.224 | 1.0055 | missed on the schematic (stretch) |
+| closed-loop gain error of stages 2 to 6 at the end of amplify, +-450 mV differential output | at most 0.3 | 0.9985 | % | ff_lowv_hot | 0.224 | 0.9985 | missed on the schematic (stretch) |
 
-    stage_gain ss_cold: tcross=5.5632e-07..8.5062e-06, vat=-0.44896..0.44898, gain_error_pct=0.229, small_error_pct=0.265, static_error_pct=0.27026
-    stage_gain ff_lowv_hot: tcross=5.5592e-07..8.5056e-06, vat=-0.44586..0.44606, gain_error_pct=1.0055, small_error_pct=0.789, static_error_pct=0.8979
-    stage_gain ss_rclow_hot: tcross=5.5621e-07..8.5062e-06, vat=-0.44667..0.44665, gain_error_pct=0.742, small_error_pct=0.553, static_error_pct=0.77762
-    stage_gain ss_rclow_cold: tcross=5.5632e-07..8.5062e-06, vat=-0.44896..0.44894, gain_error_pct=0.24, small_error_pct=0.28, static_error_pct=0.26512
-    stage_gain ff_rchigh_hot: tcross=5.5589e-07..8.5056e-06, vat=-0.44838..0.44839, gain_error_pct=0.466, small_error_pct=0.4145, static_error_pct=0.35886
-    stage_gain ff_rchigh_cold: tcross=5.5575e-07..8.5059e-06, vat=-0.44899..0.449, gain_error_pct=0.224, small_error_pct=0.298, static_error_pct=0.44719
-    row stage_gain_error, missed on the schematic: 1.0055 % (at most 0.3) at ff_lowv_hot; 6 values from 0.224 to 1.0055, 3 outside
+    stage_gain ss_cold: tcross=5.5632e-07..8.5063e-06, vat=-0.44896..0.44897, gain_error_pct=0.2305, small_error_pct=0.2655, static_error_pct=0.26014
+    stage_gain ff_lowv_hot: tcross=5.5592e-07..8.5056e-06, vat=-0.44568..0.44564, gain_error_pct=0.9985, small_error_pct=0.761, static_error_pct=0.97121
+    stage_gain ss_rclow_hot: tcross=5.5621e-07..8.5062e-06, vat=-0.44678..0.44681, gain_error_pct=0.712, small_error_pct=0.5425, static_error_pct=0.77683
+    stage_gain ss_rclow_cold: tcross=5.5632e-07..8.5062e-06, vat=-0.4489..0.44891, gain_error_pct=0.2435, small_error_pct=0.2795, static_error_pct=0.27379
+    stage_gain ff_rchigh_hot: tcross=5.5589e-07..8.5056e-06, vat=-0.44839..0.44841, gain_error_pct=0.4825, small_error_pct=0.41, static_error_pct=0.35609
+    stage_gain ff_rchigh_cold: tcross=5.5575e-07..8.506e-06, vat=-0.44899..0.44899, gain_error_pct=0.224, small_error_pct=0.22, static_error_pct=0.39226
+    row stage_gain_error, missed on the schematic: 0.9985 % (at most 0.3) at ff_lowv_hot; 6 values from 0.224 to 0.9985, 3 outside
 
 ## comparator_flip
 
@@ -66,29 +66,29 @@ The crossings are defined in signoff/crossings/crossings.toml.
 |---|---|---|---|---|---|---|---|
 | wrong decisions of the sub-ADC and flash comparators, each after a full-scale decision of the other sign | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 
-    comparator_flip ss_cold: decisions=100, errors=0, delay_ns=1.9009
-    comparator_flip ff_lowv_hot: decisions=100, errors=0, delay_ns=1.0131
+    comparator_flip ss_cold: decisions=100, errors=0, delay_ns=1.9018
+    comparator_flip ff_lowv_hot: decisions=100, errors=0, delay_ns=1.0133
     comparator_flip ss_rclow_hot: decisions=100, errors=0, delay_ns=1.246
-    comparator_flip ss_rclow_cold: decisions=100, errors=0, delay_ns=1.9755
-    comparator_flip ff_rchigh_hot: decisions=100, errors=0, delay_ns=1.0814
+    comparator_flip ss_rclow_cold: decisions=100, errors=0, delay_ns=1.9771
+    comparator_flip ff_rchigh_hot: decisions=100, errors=0, delay_ns=1.0816
     comparator_flip ff_rchigh_cold: decisions=100, errors=0, delay_ns=1.087
 
 ## comparator_threshold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC threshold of the +Vref/4 comparator of the sub-ADC, without mismatch | at least 195, at most 205 | 200.53 | mV | ss_rclow_cold | 199.53 | 200.53 | met on the schematic |
-| DC threshold of the -Vref/4 comparator of the sub-ADC, without mismatch | at least -205, at most -195 | -199.48 | mV | ss_rclow_hot | -200.48 | -199.48 | met on the schematic |
-| DC threshold of the +Vref/2 comparator of the flash, without mismatch | at least 395, at most 405 | 400.03 | mV | ss_rclow_cold | 400.02 | 400.03 | met on the schematic |
-| DC threshold of the middle comparator of the flash, without mismatch | at least -5, at most 5 | 0.029645 | mV | ss_rclow_cold | 0.020365 | 0.029645 | met on the schematic |
-| DC threshold of the -Vref/2 comparator of the flash, without mismatch | at least -405, at most -395 | -399.98 | mV | ss_rclow_cold | -399.98 | -399.98 | met on the schematic |
+| DC threshold of the +Vref/4 comparator of the sub-ADC, without mismatch | at least 195, at most 205 | 200.7 | mV | ff_rchigh_hot | 199.69 | 200.7 | met on the schematic |
+| DC threshold of the -Vref/4 comparator of the sub-ADC, without mismatch | at least -205, at most -195 | -200.31 | mV | ff_lowv_hot | -200.31 | -200.25 | met on the schematic |
+| DC threshold of the +Vref/2 comparator of the flash, without mismatch | at least 395, at most 405 | 400.25 | mV | ss_rclow_cold | 400.19 | 400.25 | met on the schematic |
+| DC threshold of the middle comparator of the flash, without mismatch | at least -5, at most 5 | 0.28636 | mV | ss_rclow_cold | 0.20298 | 0.28636 | met on the schematic |
+| DC threshold of the -Vref/2 comparator of the flash, without mismatch | at least -405, at most -395 | -400.8 | mV | ff_rchigh_cold | -400.8 | -399.75 | met on the schematic |
 
-    comparator_threshold ss_cold: hi=0.20103, lo=-0.19997, t3=0.40053, t2=0.0005288, t1=-0.39948, threshold_hi_mv=200.53, threshold_lo_mv=-200.47, threshold_f3_mv=400.02, threshold_f2_mv=0.028799, threshold_f1_mv=-399.98
-    comparator_threshold ff_lowv_hot: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052162, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.021619, threshold_f1_mv=-399.98
-    comparator_threshold ss_rclow_hot: hi=0.20003, lo=-0.19898, t3=0.40052, t2=0.00052357, t1=-0.39948, threshold_hi_mv=199.53, threshold_lo_mv=-199.48, threshold_f3_mv=400.02, threshold_f2_mv=0.023569, threshold_f1_mv=-399.98
-    comparator_threshold ss_rclow_cold: hi=0.20103, lo=-0.19997, t3=0.40053, t2=0.00052965, t1=-0.39947, threshold_hi_mv=200.53, threshold_lo_mv=-200.47, threshold_f3_mv=400.03, threshold_f2_mv=0.029645, threshold_f1_mv=-399.98
-    comparator_threshold ff_rchigh_hot: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052224, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.022241, threshold_f1_mv=-399.98
-    comparator_threshold ff_rchigh_cold: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052036, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.020365, threshold_f1_mv=-399.98
+    comparator_threshold ss_cold: threshold_hi_mv=199.74, threshold_lo_mv=-200.26, threshold_f3_mv=400.24, threshold_f2_mv=0.27892, threshold_f1_mv=-399.76
+    comparator_threshold ff_lowv_hot: threshold_hi_mv=199.69, threshold_lo_mv=-200.31, threshold_f3_mv=400.19, threshold_f2_mv=0.21352, threshold_f1_mv=-399.81
+    comparator_threshold ss_rclow_hot: threshold_hi_mv=199.72, threshold_lo_mv=-200.28, threshold_f3_mv=400.22, threshold_f2_mv=0.23608, threshold_f1_mv=-399.78
+    comparator_threshold ss_rclow_cold: threshold_hi_mv=199.75, threshold_lo_mv=-200.25, threshold_f3_mv=400.25, threshold_f2_mv=0.28636, threshold_f1_mv=-399.75
+    comparator_threshold ff_rchigh_hot: threshold_hi_mv=200.7, threshold_lo_mv=-200.3, threshold_f3_mv=400.2, threshold_f2_mv=0.21967, threshold_f1_mv=-399.8
+    comparator_threshold ff_rchigh_cold: threshold_hi_mv=200.69, threshold_lo_mv=-200.27, threshold_f3_mv=400.2, threshold_f2_mv=0.20298, threshold_f1_mv=-400.8
 
 ## bias_startup
 
@@ -161,11 +161,57 @@ The crossings are defined in signoff/crossings/crossings.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred thermal noise at 125 C, estimate from .noise of each phase and kT/C | at most 0.6 | 0.3674 | mV rms | ss_rclow_hot temp=125 | 0.3371 | 0.3674 | met on the schematic |
+| input-referred thermal noise at 125 C, estimate from .noise of each phase and kT/C | at most 0.6 | 0.3873 | mV rms | ss_rclow_hot temp=125 | 0.3569 | 0.3873 | met on the schematic |
 
-    noise ss_cold temp=125: input_rms_mv=0.3467
-    noise ff_lowv_hot temp=125: input_rms_mv=0.3588
-    noise ss_rclow_hot temp=125: input_rms_mv=0.3674
-    noise ss_rclow_cold temp=125: input_rms_mv=0.3674
-    noise ff_rchigh_hot temp=125: input_rms_mv=0.3371
-    noise ff_rchigh_cold temp=125: input_rms_mv=0.3371
+    noise ss_cold temp=125: input_rms_mv=0.3644
+    noise ff_lowv_hot temp=125: input_rms_mv=0.3793
+    noise ss_rclow_hot temp=125: input_rms_mv=0.3873
+    noise ss_rclow_cold temp=125: input_rms_mv=0.3873
+    noise ff_rchigh_hot temp=125: input_rms_mv=0.3569
+    noise ff_rchigh_cold temp=125: input_rms_mv=0.3569
+
+## tracking_bandwidth
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the stage-1 tracking network from the 50 ohm source, lower of the two sets, extracted | at least 50 | 175.35 | MHz | ss_cold | 175.35 | 1162.2 | met on the schematic |
+
+    tracking_bandwidth ss_cold: bandwidth_a_mhz=175.35, delay_a_ps=735.15, bandwidth_b_mhz=175.35, delay_b_ps=735.12, bandwidth_mhz=175.35, skew_ps=0.031
+    tracking_bandwidth ff_lowv_hot: bandwidth_a_mhz=566.02, delay_a_ps=268.57, bandwidth_b_mhz=566.09, delay_b_ps=268.53, bandwidth_mhz=566.02, skew_ps=0.039
+    tracking_bandwidth ss_rclow_hot: bandwidth_a_mhz=323.58, delay_a_ps=447.25, bandwidth_b_mhz=323.62, delay_b_ps=447.18, bandwidth_mhz=323.58, skew_ps=0.062
+    tracking_bandwidth ss_rclow_cold: bandwidth_a_mhz=210.27, delay_a_ps=611.22, bandwidth_b_mhz=210.28, delay_b_ps=611.16, bandwidth_mhz=210.27, skew_ps=0.053
+    tracking_bandwidth ff_rchigh_hot: bandwidth_a_mhz=755.74, delay_a_ps=209.22, bandwidth_b_mhz=755.8, delay_b_ps=209.2, bandwidth_mhz=755.74, skew_ps=0.02
+    tracking_bandwidth ff_rchigh_cold: bandwidth_a_mhz=1162.2, delay_a_ps=137.78, bandwidth_b_mhz=1162.3, delay_b_ps=137.77, bandwidth_mhz=1162.2, skew_ps=0.012
+
+## refbuf
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| vrefp - vrefn of the reference buffer against 0.8 V, magnitude | at most 1 | 0.30542 | % | ff_rchigh_hot | 0.0071689 | 0.30542 | met on the schematic |
+| vcm of the reference buffer against 0.9 V, magnitude | at most 20 | 1.9388 | mV | ss_rclow_hot | 0.086008 | 1.9388 | met on the schematic |
+| supply power of the reference ladder, buffers and their bias | at most 1.5 | 1.4471 | mW | ff_rchigh_hot | 0.95 | 1.4471 | met on the schematic |
+| supply current of the reference ladder and buffers in power-down | at most 3 | 2.3598 | uA | ff_rchigh_hot | 6.0511e-05 | 2.3598 | met on the schematic |
+| power-down release to vrefp, vrefn and vcm within 1 mV of their final values | at most 1 | 0.83106 | us | ss_cold | 0.57422 | 0.83106 | met on the schematic |
+
+    refbuf ss_cold: span_error_pct=0.0071689, cm_error_mv=0.14963, power_mw=0.95, ipd=-6.0511e-11, pd_current_ua=6.0511e-05, last=1.1714e-06..1.3311e-06, wake_us=0.83106
+    refbuf ff_lowv_hot: span_error_pct=0.17475, cm_error_mv=1.8804, power_mw=1.4285, ipd=-2.2254e-06, pd_current_ua=2.2254, last=9.282e-07..1.1363e-06, wake_us=0.63635
+    refbuf ss_rclow_hot: span_error_pct=0.010691, cm_error_mv=1.9388, power_mw=1.3503, ipd=-8.5305e-08, pd_current_ua=0.085305, last=9.4811e-07..1.211e-06, wake_us=0.71098
+    refbuf ss_rclow_cold: span_error_pct=0.019217, cm_error_mv=0.48795, power_mw=1.2054, ipd=-6.0512e-11, pd_current_ua=6.0512e-05, last=9.7863e-07..1.0742e-06, wake_us=0.57422
+    refbuf ff_rchigh_hot: span_error_pct=0.30542, cm_error_mv=0.086008, power_mw=1.4471, ipd=-2.3598e-06, pd_current_ua=2.3598, last=1.0909e-06..1.1469e-06, wake_us=0.64689
+    refbuf ff_rchigh_cold: span_error_pct=0.12284, cm_error_mv=0.51234, power_mw=1.3553, ipd=-1.65e-10, pd_current_ua=0.000165, last=1.0674e-06..1.21e-06, wake_us=0.70997
+
+## refbuf_loops
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the ladder loop that holds tap 12 at vbg | at least 60 | 75.597 | deg | ff_lowv_hot | 75.597 | 90.93 | met on the schematic |
+| phase margin of the vrefp buffer with its decoupling, series resistor and pin load | at least 60 | 76.646 | deg | ff_rchigh_cold | 76.646 | 82.304 | met on the schematic |
+| phase margin of the vrefn buffer with its decoupling, series resistor and pin load | at least 60 | 96.104 | deg | ss_rclow_hot | 96.104 | 104 | met on the schematic |
+| phase margin of the vcm buffer with its decoupling, series resistor and pin load | at least 60 | 76.171 | deg | ff_lowv_hot | 76.171 | 82.087 | met on the schematic |
+
+    refbuf_loops ss_cold: crossing=4.7283e+06..7.8683e+06, at_crossing=-98.43..-76.899, ladder_margin_deg=90.93, refp_margin_deg=82.249, refn_margin_deg=103.1, cm_margin_deg=81.57
+    refbuf_loops ff_lowv_hot: crossing=4.0086e+06..5.3466e+06, at_crossing=-104.4..-81.868, ladder_margin_deg=75.597, refp_margin_deg=76.93, refn_margin_deg=98.132, cm_margin_deg=76.171
+    refbuf_loops ss_rclow_hot: crossing=3.8806e+06..5.1574e+06, at_crossing=-102.99..-83.896, ladder_margin_deg=77.014, refp_margin_deg=77.631, refn_margin_deg=96.104, cm_margin_deg=77.301
+    refbuf_loops ss_rclow_cold: crossing=5.738e+06..1.0217e+07, at_crossing=-101.82..-80.121, ladder_margin_deg=80.984, refp_margin_deg=78.667, refn_margin_deg=99.879, cm_margin_deg=78.184
+    refbuf_loops ff_rchigh_hot: crossing=3.6143e+06..4.5784e+06, at_crossing=-98.499..-76.002, ladder_margin_deg=81.501, refp_margin_deg=82.304, refn_margin_deg=104, cm_margin_deg=82.087
+    refbuf_loops ff_rchigh_cold: crossing=7.0301e+06..9.1656e+06, at_crossing=-103.66..-76.823, ladder_margin_deg=89.401, refp_margin_deg=76.646, refn_margin_deg=103.18, cm_margin_deg=76.343

@@ -13,26 +13,26 @@ and the other blocks' schematics. Each entry gives the bench, corner and sample 
 
 ## comparator_threshold, tt, 30 samples
 
-    comparator_threshold tt: hi=0.20102, lo=-0.19998, t3=0.40052, t2=0.00052146, t1=-0.39948, threshold_hi_mv=200.52, threshold_lo_mv=-200.48, threshold_f3_mv=400.02, threshold_f2_mv=0.021462, threshold_f1_mv=-399.98
-    comparator_threshold tt mismatch: 1 of 30 runs failed: ngspice: error: a threshold measure did not run; see build/signoff/alecs.sim.comparator_threshold/spec/comparator_threshold/tt_sample_13/run.log
-    row threshold_high, met on the schematic: 200.52 mV (at least 195, at most 205) at tt
-    row threshold_low, met on the schematic: -200.478 mV (at least -205, at most -195) at tt
-    row threshold_flash_high, met on the schematic: 400.02 mV (at least 395, at most 405) at tt
-    row threshold_flash_middle, met on the schematic: 0.0214625 mV (at least -5, at most 5) at tt
-    row threshold_flash_low, met on the schematic: -399.98 mV (at least -405, at most -395) at tt
+    comparator_threshold tt: threshold_hi_mv=199.71, threshold_lo_mv=-200.3, threshold_f3_mv=400.2, threshold_f2_mv=0.21524, threshold_f1_mv=-399.8
+    comparator_threshold tt mismatch: threshold_hi_mv=165.71..226.71(sigma 15.2), threshold_lo_mv=-219.3..-178.3(sigma 10.8), threshold_f3_mv=371.21..421.21(sigma 12.3), threshold_f2_mv=-32.787..34.237(sigma 15.7), threshold_f1_mv=-429.79..-373.8(sigma 13.6)
+    row threshold_high, met on the schematic: 199.706 mV (at least 195, at most 205) at tt
+    row threshold_low, met on the schematic: -200.297 mV (at least -205, at most -195) at tt
+    row threshold_flash_high, met on the schematic: 400.205 mV (at least 395, at most 405) at tt
+    row threshold_flash_middle, met on the schematic: 0.215243 mV (at least -5, at most 5) at tt
+    row threshold_flash_low, met on the schematic: -399.795 mV (at least -405, at most -395) at tt
 
 ## comparator_flip, tt, 30 samples
 
     comparator_flip tt: decisions=100, errors=0, delay_ns=1.13
-    comparator_flip tt mismatch: decisions=100, errors=1..5(sigma 0.907), delay_ns=0.948..1.4302(sigma 0.138)
+    comparator_flip tt mismatch: decisions=100, errors=2..5(sigma 1.01), delay_ns=0.848..1.3573(sigma 0.154)
     row comparator_decisions, met on the schematic: 0 (at most 0) at tt
 
 ## stage1_settling, ss_cold, 10 samples
 
-    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79277, vslow=-0.7927, error_mv=0.0705
-    stage1_settling ss_cold mismatch: tend=8.0634e-07..8.0064e-06(sigma 3.69e-06), vfast=-0.80469..-0.77671(sigma 0.00991), vslow=-0.80469..-0.7767(sigma 0.00994), error_mv=0.0011..0.2845(sigma 0.0917)
-    row settling, met on the schematic: 0.0705 mV (at most 2) at ss_cold
+    stage1_settling ss_cold: tend=8.0638e-07..8.0064e-06, vfast=-0.79232, vslow=-0.79263, error_mv=0.3076
+    stage1_settling ss_cold mismatch: tend=8.0633e-07..8.0064e-06(sigma 3.69e-06), vfast=-0.80767..-0.76603(sigma 0.0121), vslow=-0.80831..-0.76668(sigma 0.0121), error_mv=0.214..0.7155(sigma 0.196)
+    row settling, met on the schematic: 0.3076 mV (at most 2) at ss_cold
 
 ## stage1_gain, tt, 30 samples
 
-    stage1_gain tt mismatch: tcross=1.4062e-06..1.7062e-06(sigma 1.12e-07), vat=-0.41593..0.4175(sigma 0.404), pp12=-5.4465e-05..4.9222e-05(sigma 2.66e-05), gain_a=2.0019..2.0096(sigma 0.00204), gain_b=2.0109..2.0186(sigma 0.00226), mismatch_pct=-0.59766..-0.27622(sigma 0.0603)
+    stage1_gain tt mismatch: tcross=1.4061e-06..1.7062e-06(sigma 1.12e-07), vat=-0.42803..0.42028(sigma 0.404), pp12=-5.169e-05..6.2425e-05(sigma 2.82e-05), gain_a=2.0031..2.0081(sigma 0.00149), gain_b=2.0118..2.0177(sigma 0.00151), mismatch_pct=-0.49067..-0.36295(sigma 0.0358)
