@@ -448,7 +448,8 @@ took 179 of those minutes. Three attempts were made, each with its result.
   taken.
 
 The clean-clone run after the first attempt took 248.5 CPU minutes and
-39.7 minutes on 8 cores (README, section 3). The converter runs are limited
+39.7 minutes on 8 cores (README, section 3), and a second one of the same
+benches 300.5 CPU minutes and 47.1 minutes. The converter runs are limited
 by the truncation error in the 6 ns after each clock edge, where 87% of the
 time points fall 7 ps to 40 ps apart, and no setting tried moves that without
 moving codes. The row ``ci_cpu`` stays in ``signoff/pending`` with that figure.

@@ -209,8 +209,10 @@ run has one thread, and beside the run the 8 cores carried less than a minute of
 | alecs | logic_cosim_check | 1 | 0.0 |
 
 The whole run took 248.5 CPU minutes (user and system time) and 39.7 minutes of wall time, against the 160 CPU
-minutes and 30 minutes of the plan, so `ci_cpu` stands in `signoff/pending`. A machine of 2 cores would need
-about two hours. The twelve converter runs take 169 of those minutes, 10 to 17 minutes each, and the model
+minutes and 30 minutes of the plan, so `ci_cpu` stands in `signoff/pending`. A second clean-clone run of the
+same circuits and benches (commit a3bc6b2, which changed only documents and a docstring) took 300.5 CPU minutes
+and 47.1 minutes, with the same verdicts, so the figure moves by about a fifth from run to run on this machine. A
+machine of 2 cores would need two hours or more. The twelve converter runs take 169 of those minutes, 10 to 17 minutes each, and the model
 bench's 13 runs 41. A converter run spends 87% of its time points in the 6 ns after each clock edge, 7 ps to 40
 ps apart, where the truncation tolerance that ngspice sets with XSPICE devices in the deck (trtol 1) holds
 the step. The attempts to cut this, and why each setting
