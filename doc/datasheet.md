@@ -396,7 +396,7 @@ items of `signoff/pending` among them.
 | set A fit at ss_cold (pending) | set A gain 1.9636 with 1.43 mV rms of fit residual without mismatch, 1.948 and 1.80 mV at mismatch sample 2 |
 | stage_gain_error (own, printed) | 0.23% to 0.61% against 0.3% |
 | model Monte Carlo at ss_cold | 3 of 100 seeds below 46 dB (model only, Model sweeps, section 4) |
-| sign-off CPU (pending) | 248.5 CPU minutes and 39.7 minutes on 8 cores against 160 and 30 (README, section 3) |
+| sign-off CPU (pending) | 248.5 to 300.5 CPU minutes and 39.7 to 47.1 minutes on 8 cores in two clean-clone runs, against 160 and 30 (README, section 3) |
 
 ## 15. Runs
 
