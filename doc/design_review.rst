@@ -368,3 +368,9 @@ with its severity, the fix taken and the test or run that covers it.
      - Pass pfet's gate follows the bottom plate, low-threshold cascode, gap-free
        controls from pp.
      - ``bootstrap_stress`` (``bootstrap_rating``)
+   * - R23
+     - After a release of pd, valid rises before the codes settle, and the
+       documents read as if valid marked usable codes.
+     - minor
+     - Datasheet and README: codes before the wake time must be discarded.
+     - ``adc_ramp`` (``wake``); documents only

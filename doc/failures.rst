@@ -502,3 +502,22 @@ and every row of the converter holds. The devices that switch between the
 rails are not judged by the row. The largest of them, the bottom-plate ground
 switch, reads 2.03 V gate to drain at ff_hot for a few tens of picoseconds at
 turn-on (``rail_stress_v``), and is listed in ``signoff/pending``.
+
+37. valid read as settled codes after a wake
+--------------------------------------------
+
+The datasheet and the README described valid by what the logic does: high
+once the pipeline has flushed. After a release of pd the synchroniser lets
+the logic go on the second rising clk edge and valid rises five periods
+later, about 0.7 us after the release at 10 MS/s (the logic of section 6 of
+the datasheet, not a run). The bias, the opamps and the clamped references
+are still settling then, and the wake row counts from the first code within
+1 LSB of its settled value, 1.36 us to 1.76 us in ``adc_ramp`` in the
+clean-clone CI run named in the README. So valid rose with codes far from
+their settled value, while every document read as if a code with valid high
+could be used.
+
+The datasheet (sections 2, 6 and 7) and the README's pin table now say that
+after a release of pd valid does not mark settled codes, and that the codes
+before the wake time, at most 2 us, must be discarded. The logic is
+unchanged.

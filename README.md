@@ -57,7 +57,7 @@ The macro's pins are listed in the table below.
 | trim0 to trim3 | input | static bias trim code (trim3 is the MSB), held by the chip through reset and power-down |
 | itest | output | 1:1 copy of the stage-1 bias current, 0.8 V into an external 40.0 kohm at target |
 | code7 to code0 | output | output code, 5 periods after its sampling edge |
-| valid | output | high when the code belongs to a sample taken after the pipeline has flushed |
+| valid | output | high when the code belongs to a sample taken after the pipeline has flushed; after a release of pd it does not mark settled codes, which come within 1 LSB of their settled value only from the wake time (at most 2 us), so earlier codes must be discarded |
 | vdd, vss | supply | 1.8 V (1.7 V to 1.9 V) |
 
 ## 3. Results

@@ -42,7 +42,7 @@ The macro's pins are listed in the table below. Digital pins swing from vss to v
 | trim0 to trim3 | input | static bias trim code, trim3 the MSB, held by the chip through reset and power-down |
 | itest | analog output | 1:1 copy of the stage-1 bias current, for the trim at test |
 | code7 to code0 | output | output code, offset binary, code 128 at zero differential input |
-| valid | output | high while the code belongs to a sample taken after the pipeline has flushed |
+| valid | output | high while the code belongs to a sample taken after the pipeline has flushed; after a release of pd it does not mark settled codes, which come within 1 LSB of their settled value only from the wake time (section 7, at most 2 us), so earlier codes must be discarded |
 | vdd, vss | supply | 1.8 V nominal |
 
 ## 3. Operating conditions
@@ -181,7 +181,10 @@ A sample is taken at the falling edge of the early phase-2 clock just after a cl
 it at tt. The code of that sample is written on the clk rising edge 5 periods later and holds for one period,
 so it can be read on the following rising edge. After reset or pd is released, the synchroniser releases the
 logic on the second rising clk edge, and valid rises with the first code whose sample was taken after that
-release. The logic meets its timing with positive slack at both library corners of the flow (section 4).
+release. After a release of pd, valid does not mark settled codes: the bias, the opamps and the references are
+still settling when it rises, codes come within 1 LSB of their settled value only from the wake time of section 7
+(at most 2 us), and the codes before it must be discarded. The logic meets its timing with positive slack at both
+library corners of the flow (section 4).
 
 | Parameter | Value |
 |---|---|
@@ -195,7 +198,8 @@ release. The logic meets its timing with positive slack at both library corners 
 With pd high, the bias, the opamps, the reference buffers and the phases are off, every CMFB capacitor is held
 at its refresh targets so that the loops restart from their working charge, and vrefp, vrefn and vcm are clamped
 to vss. The wake time from the release of pd to the first valid code within 1 LSB of its settled value is 1.36
-us to 1.76 us at the four corners (adc_ramp, CI, extracted, from the clamped references), against 2 us. The
+us to 1.76 us at the four corners (adc_ramp, CI, extracted, from the clamped references), against 2 us. The valid
+flag rises before then, and the codes that come before the wake time are not settled and must be discarded. The
 references alone reach 1 mV of their final values 0.61 us to 0.83 us after release (refbuf, section 9), and the
 bias reaches 2% of its final current 0.37 us to 0.64 us after release (bias_startup, schematic).
 
